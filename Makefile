@@ -1,0 +1,30 @@
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: run test unit signoff pending clean
+
+# whole circuit at tt, code 128 in each range, with a plot of the outputs
+run:
+	signoff sim signoff/oveq.toml midband --corner tt --at range_hi=0,1
+	$(PYTHON) python/plot_outputs.py build/signoff/oveq/spec/midband build/midband_outputs.png
+
+test:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory unit && \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+OVEQ replica rail loop gain with the Wien core as load
+
+.include ../spice/bias_dac.spice
+.include ../spice/replica_rail.spice
+.include ../spice/wien_core.spice
+.include ../spice/cap_bank_low.spice
+
+.param code=0
+.param range_hi=0
+
+vsup vdd 0 {vdd}
+
+* reference current
+iref 0 iref 1u
+rref iref 0 100Meg
+
+* bias code
+vb7 b7_src 0 {vdd*floor(code/128)}
+vb6 b6_src 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+vb5 b5_src 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vb4 b4_src 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vb3 b3_src 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vb2 b2_src 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vb1 b1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vb0 b0_src 0 {vdd*(code - 2*floor(code/2))}
+rb7 b7_src b7 1k
+rb6 b6_src b6 1k
+rb5 b5_src b5 1k
+rb4 b4_src b4 1k
+rb3 b3_src b3 1k
+rb2 b2_src b2 1k
+rb1 b1_src b1 1k
+rb0 b0_src b0 1k
+
+* range and enable
+vrange range_src 0 {vdd*range_hi}
+rrange range_src range 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+xdac vdd 0 iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm bias_dac
+xrail vdd 0 irail vdda fb_drive fb_gate replica_rail
+* both trim inputs share itrim, the mid-scale trim position
+xcore vdd vdda 0 ap an yp yn range en itrim itrim ihold s1p s1n s2p s2n wien_core
+
+* detector, loop and gain-stage bias outputs end in fixed voltages
+vdet idet 0 0.5
+vloop iloop 0 0.5
+vgm igm 0 0.5
+
+* mixer inputs, 100 fF on each output side
+cmix_ip yp 0 100f
+cmix_in yn 0 100f
+cmix_qp ap 0 100f
+cmix_qn yp 0 100f
+
+* loop broken at the pass gate, closed for dc
+lbreak fb_drive fb_gate 1e9
+cinject inject fb_gate 1
+vinject inject 0 dc 0 ac 1
+
+.control
+save vdda irail fb_drive
+op
+let vdda_op = v(vdda)
+let offset_op = (v(vdda) - v(irail))*1000
+set vdda_text = $&vdda_op
+set offset_text = $&offset_op
+ac dec 40 100 1g
+let gain_db = vdb(fb_drive)
+let phase_deg = cph(v(fb_drive))*180/pi
+meas ac ugf when gain_db=0 fall=1
+meas ac phase_ugf find phase_deg at=ugf
+let pm = phase_ugf - 360*floor((phase_ugf + 180)/360)
+let ugf_khz = ugf/1000
+echo "pm_deg = $&pm"
+echo "ugf_khz = $&ugf_khz"
+echo "vdda_v = $vdda_text"
+echo "offset_mv = $offset_text"
+.endc
+
+.end

@@ -1,0 +1,67 @@
+* slicer edge count, wake-up and supply current
+.include ../spice/slicer.spice
+
+.param vdd=1.8 fsig=20k amp_mv=22
+.param period={1/fsig} ton=20u ncyc=10
+
+* a node capacitance of 10 pF with the source resistance scaled as 1/fsig gives the same 32 deg lag
+* at every frequency, so the source is raised by that divider to put amp_mv on A+ and A-
+.param rnet={1e10/fsig} cnet=10p
+.param lag={6.2832e10*cnet} vpeak={amp_mv*1e-3*sqrt(1+lag*lag)}
+
+* count window of whole cycles from the first negative peak of the source 3 us after enable
+.param tstart={(ceil((ton+3u)*fsig-0.75)+0.75)*period}
+.param tstop={tstart+ncyc*period}
+
+vsup vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* wien nodes
+vsp srcp 0 sin(0.4 {vpeak} {fsig} 0 0 0)
+vsn srcn 0 sin(0.4 {vpeak} {fsig} 0 0 180)
+rnp srcp ap {rnet}
+rnn srcn an {rnet}
+cnp ap 0 {cnet}
+cnn an 0 {cnet}
+
+* enable
+von ondrive 0 pulse(0 {vdd} {ton} 1n 1n 1 2)
+ron ondrive on 1k
+
+xdut vdd 0 ap an on clk slicer
+
+* clock load
+cclk clk 0 5f
+xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
+
+* ripple counter of rising edges
+aclock [clk] [edge] sense
+.model sense adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
+abit0 bit0n edge null null bit0 bit0n toggle
+abit1 bit1n bit0n null null bit1 bit1n toggle
+abit2 bit2n bit1n null null bit2 bit2n toggle
+abit3 bit3n bit2n null null bit3 bit3n toggle
+abit4 bit4n bit3n null null bit4 bit4n toggle
+abit5 bit5n bit4n null null bit5 bit5n toggle
+.model toggle d_dff(ic=0)
+abits [bit0 bit1 bit2 bit3 bit4 bit5] [count0 count1 count2 count3 count4 count5] level
+.model level dac_bridge(out_low=0 out_high=1)
+bcount count 0 v={v(count0)+2*v(count1)+4*v(count2)+8*v(count3)+16*v(count4)+32*v(count5)}
+
+.tran {period/400} {tstop+period/8} 0 {period/200}
+.save v(clk) v(count) i(vsup)
+
+.meas tran count_start find v(count) at={tstart}
+.meas tran count_stop find v(count) at={tstop}
+.meas tran edges param={count_stop-count_start+(count_stop < count_start ? 64 : 0)}
+.meas tran edge_error param={edges-ncyc}
+
+.meas tran release when v(xdut.hold)={vdd/2} fall=1 from={ton}
+.meas tran wake_us param={1e6*(release-ton)}
+
+.meas tran isup_on avg i(vsup) from={tstart} to={tstop}
+.meas tran ion_ua param={-1e6*isup_on}
+.meas tran isup_off avg i(vsup) from=2u to={ton-1u}
+.meas tran ioff_na param={-1e9*isup_off}
+
+.end

@@ -1,0 +1,22 @@
+OVEQ startup: enable to 90 % of final amplitude at each range end
+.include ../spice/oveq.spice
+.param code=0 range_hi=0
+.param ten=2u ncycles=100
+.param fest={(range_hi > 0.5 ? 1.6e6 : 1.56e5) * pwr((11+code)/139, 0.85)}
+.csparam tstop={ten + ncycles/fest}
+.csparam tmax={1/(100*fest)}
+.csparam tlast={ten + 0.8*ncycles/fest}
+.csparam tend={ten + ncycles/fest}
+.include drive.spice
+.control
+save i_p i_n q_p xdut.err xdut.iloop
+tran $&tmax $&tstop 0 $&tmax
+let vi = v(i_p)-v(i_n)
+let vq = v(q_p)-v(i_p)
+let trim = v(xdut.err)-v(xdut.iloop)
+meas tran trim_v avg trim from=$&tlast to=$&tend
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vi vq
+.endc
+.end

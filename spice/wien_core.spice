@@ -1,0 +1,94 @@
+* wien_core: current-mode wien network of inverter transconductors
+.subckt wien_core vdd vdda vss ap an yp yn range en trim_add trim_sub ihold qsp qsn c1p c1n c2ap c2an c2yp c2yn
+
+* control inverters
+xm_rbn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_rbp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm_ebn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* r2, diode-connected at y
+xm_r2pn yp yp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8.4 um2 for phase matching, inversion coefficient near 0.2 at code 255
+xm_r2pp yp yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2x nmos width, lvt pmos is the stronger device
+xm_r2nn yn yn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_r2np yn yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* r1, diode-connected at a
+xm_r1pn ap ap vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ g1 = 0.1 g2, output conductance at a makes up the rest of 0.47
+xm_r1pp ap ap vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_r1nn an an vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_r1np an an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+
+* gain stage, cross-coupled so that k g2 vy adds into a
+xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.35 ad=25.056 as=25.056 pd=173.38 ps=173.38 $ k0 = 3.6 by width ratio to r2, the loop trims it by 0.8 either way
+xm_gpp ap yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=172.8 l=0.35 ad=50.112 as=50.112 pd=346.18 ps=346.18
+xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.35 ad=25.056 as=25.056 pd=173.38 ps=173.38
+xm_gnp an yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=172.8 l=0.35 ad=50.112 as=50.112 pd=346.18 ps=346.18
+
+* trim current sources
+xm_tad trim_add trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long channel for matching of top and bottom currents
+xm_tas add_top trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tam add_mir trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tnd add_mir add_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so the sink saturates with 0.1 v across it
+xm_tns add_bot add_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tsd trim_sub trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tss sub_top trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tsm sub_mir trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tmd sub_mir sub_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tms sub_bot sub_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* trim pairs, current-starved inverters with shared sources
+* lvt nmos sits about 0.1 v below the trip point, which leaves room for the sink
+xm_apn ap yn add_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_app ap yn add_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_ann an yp add_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_anp an yp add_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_spn ap yp sub_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_spp ap yp sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_snn an yn sub_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* quadrature compensation, -gc (va - vy) into y, high range only
+* driven from the quadrature sense outputs (qsp = -2 (va+ - vy+)), not from a, because an
+* inverter from a into y closes a common-mode loop through the gain stage with gain above one
+xm_csp comp_top rangeb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_csn comp_bot range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gc = 2 x 0.075 g2 = 0.15 g2, for cy near 0.3 c2
+xm_cpp yp qsn comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm_cnp yn qsp comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
+* high-range capacitors
+xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9 $ 2.3 pf, node capacitance at a brings c1 to 1.6 c2
+xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9
+xc_c2p ap yp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pf, bottom plate on a keeps y light
+xc_c2n an yn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+cp_c2p ap vss 110f $ estimate, c2 bottom plate
+cp_c2n an vss 110f $ estimate, c2 bottom plate
+
+* low-range switches, on both plates so the idle bank hangs nothing on a or y
+xm_s1p ap rangeb c1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 ohm against 40 kohm of c1 at 200 khz
+xm_s1n an rangeb c1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2ap ap rangeb c2ap vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2an an rangeb c2an vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2yp yp rangeb c2yp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2yn yn rangeb c2yn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* enable hold, y+ shorted to y- and a fixed current out of a+
+xm_hy yp enb yn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 kohm kills the loop gain while en is low
+xm_hd ihold ihold vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_hpm hold_p ihold vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_hnm hold_n ihold vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_hps ap enb hold_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_hns an vss hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, balances a-
+
+* dummy output loads
+xc_dyn yn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ second mixer load on y+ (i_p and q_n)
+xc_dan an vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ matches the q_p load on a+
+
+* wire load estimates
+cw_ap ap vss 20f
+cw_an an vss 20f
+cw_yp yp vss 20f
+cw_yn yn vss 20f
+.ends wien_core
