@@ -14,7 +14,8 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_s en 1k
 vrange range_s 0 {vdd*range_hi}
 rrange range_s range 1k
-vovr ovr_s 0 {vdd}
+.param ovr_level=1
+vovr ovr_s 0 {vdd*ovr_level}
 rovr ovr_s ovr 1k
 vclk clk_s 0 0
 rclk clk_s clk_ref 1k

@@ -1,9 +1,4 @@
-OVEQ replica rail loop gain with the Wien core as load
-
-.include ../spice/bias_dac.spice
-.include ../spice/replica_rail.spice
-.include ../spice/wien_core.spice
-.include ../spice/cap_bank_low.spice
+OVEQ replica: rail loop gain with the Wien core, detector and loop as its load
 
 .param code=0
 .param range_hi=0
@@ -40,19 +35,18 @@ ren en_src en 1k
 
 xdac vdd 0 iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm bias_dac
 xrail vdd 0 irail vdda fb_drive fb_gate replica_rail
-* both trim inputs share itrim, the mid-scale trim position
-xcore vdd vdda 0 ap an yp yn range en itrim itrim ihold s1p s1n s2p s2n wien_core
-
-* detector, loop and gain-stage bias outputs end in fixed voltages
-vdet idet 0 0.5
-vloop iloop 0 0.5
-vgm igm 0 0.5
+xcore vdd vdda 0 ap an yp yn range en trim_add trim_sub ihold qsp qsn c1p c1n c2ap c2an c2yp c2yn wien_core
+xbank 0 c1p c1n c2ap c2an c2yp c2yn cap_bank_low
+xdet vdd vdda 0 ap an yp yn range igm err trim_add trim_sub qsp qsn amp_detector
+xloop vdd 0 err range en itrim iloop idet trim_add trim_sub amp_loop
 
 * mixer inputs, 100 fF on each output side
 cmix_ip yp 0 100f
 cmix_in yn 0 100f
 cmix_qp ap 0 100f
 cmix_qn yp 0 100f
+
+
 
 * loop broken at the pass gate, closed for dc
 lbreak fb_drive fb_gate 1e9

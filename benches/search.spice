@@ -1,7 +1,7 @@
 * search: secant search of the code for a target frequency, then the measured run
 * the deck sets target, range_hi, the number of search runs (search_runs) and of cycles in the last run (final_cycles)
 .param ten=2u code=0
-.param f128={range_hi > 0.5 ? 1.6e6 : 1.56e5}
+.param f128={range_hi > 0.5 ? 1.35e6 : 1.35e5}
 .csparam target={target}
 .csparam f128={f128}
 .csparam ten={ten}
@@ -12,8 +12,8 @@
 .control
 save i_p i_n q_p xdut.err xdut.iloop vsup#branch
 
-* first guess from f = f128 ((11 + code) / 139)^0.85
-let slope = 0.85
+* first guess from f = f128 ((11 + code) / 139)^0.95
+let slope = 0.95
 let code_now = floor(139*exp(ln(target/f128)/slope) - 11 + 0.5)
 if code_now < 0
   let code_now = 0

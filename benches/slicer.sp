@@ -9,8 +9,9 @@
 .param rnet={1e10/fsig} cnet=10p
 .param lag={6.2832e10*cnet} vpeak={amp_mv*1e-3*sqrt(1+lag*lag)}
 
-* count window of whole cycles from the first negative peak of the source 3 us after enable
-.param tstart={(ceil((ton+3u)*fsig-0.75)+0.75)*period}
+* count window of whole cycles from the first positive peak of the source 3 us after enable, where
+* the clock is low; it rises after the falling crossing of A+, late by the source lag and the slicer delay
+.param tstart={(ceil((ton+3u)*fsig-0.25)+0.25)*period}
 .param tstop={tstart+ncyc*period}
 
 vsup vdd 0 {vdd}
@@ -53,7 +54,7 @@ bcount count 0 v={v(count0)+2*v(count1)+4*v(count2)+8*v(count3)+16*v(count4)+32*
 
 .meas tran count_start find v(count) at={tstart}
 .meas tran count_stop find v(count) at={tstop}
-.meas tran edges param={count_stop-count_start+(count_stop < count_start ? 64 : 0)}
+.meas tran edges param={floor(count_stop-count_start+0.5)+(count_stop < count_start ? 64 : 0)}
 .meas tran edge_error param={edges-ncyc}
 
 .meas tran release when v(xdut.hold)={vdd/2} fall=1 from={ton}

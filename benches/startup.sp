@@ -1,8 +1,8 @@
 OVEQ startup: enable to 90 % of final amplitude at each range end
 .include ../spice/oveq.spice
 .param code=0 range_hi=0
-.param ten=2u ncycles=100
-.param fest={(range_hi > 0.5 ? 1.6e6 : 1.56e5) * pwr((11+code)/139, 0.85)}
+.param ten=2u ncycles=110
+.param fest={(range_hi > 0.5 ? 1.35e6 : 1.35e5) * pwr((11+code)/139, 0.95)}
 .csparam tstop={ten + ncycles/fest}
 .csparam tmax={1/(100*fest)}
 .csparam tlast={ten + 0.8*ncycles/fest}

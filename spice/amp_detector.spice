@@ -4,25 +4,25 @@
 * preamps on the network rail, gain of 4 set by width ratio
 * in-phase: -4 vy, quadrature: -2 (va - vy) from currents of a and the opposite y summed into one load
 xm_ipn o_ip yp vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 2g with g = 0.2 g2
-xm_ipp o_ip yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=19.2 l=0.35 ad=5.568 as=5.568 pd=38.98 ps=38.98
+xm_ipp o_ip yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xm_inn o_in yn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xm_inp o_in yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=19.2 l=0.35 ad=5.568 as=5.568 pd=38.98 ps=38.98
+xm_inp o_in yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xm_qpan o_qp ap vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ g from a+
-xm_qpap o_qp ap vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xm_qpap o_qp ap vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qpyn o_qp yn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ g from y-
-xm_qpyp o_qp yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xm_qpyp o_qp yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnan o_qn an vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_qnap o_qn an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xm_qnap o_qn an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnyn o_qn yp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_qnyp o_qn yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xm_qnyp o_qn yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_lipn o_ip o_ip vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ load g/2
-xm_lipp o_ip o_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_lipp o_ip o_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_linn o_in o_in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_linp o_in o_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_linp o_in o_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_lqpn o_qp o_qp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_lqpp o_qp o_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_lqpp o_qp o_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_lqnn o_qn o_qn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_lqnp o_qn o_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_lqnp o_qn o_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * coupling removes the offsets of the network and the preamps
 xc_ip o_ip g_ip sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 ff against about 15 ff of squarer gate
@@ -58,7 +58,7 @@ xm_sin sq g_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xm_sqp sq g_qp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_sqn sq g_qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_vb ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the squarer bias against gate coupling
-xm_rint err g_ref vss vss sky130_fd_pr__nfet_01v8 w=4.86 l=1 ad=1.4094 as=1.4094 pd=10.3 ps=10.3 $ 1.215 squarers, sets 40 mvpp at the outputs
+xm_rint err g_ref vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 1.26 squarers, sets about 40 mvpp at the outputs
 xm_rprp prop_add ibias vss vss sky130_fd_pr__nfet_01v8 w=97.8 l=1 ad=28.362 as=28.362 pd=196.18 ps=196.18 $ 5 x 4 x 4 x 1.223, proportional path
 
 * sum of squares to the integrator (1/4) and the proportional path (5x)

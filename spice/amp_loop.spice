@@ -20,13 +20,13 @@ xc_mid imid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ quiet pair reference
 
 * integrator, 2.4 pf in the high range and 24 pf in the low range
 xc_hi err vss sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
-xm_swl err range c_low vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos passes the 1.2 v integrator level
+xm_swl err range c_low vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos passes the 1.2 v integrator level
 xc_lo c_low vss sky130_fd_pr__cap_mim_m3_1 w=104 l=104
 cp_lo c_low vss 1p $ estimate, low-range bank top plate wiring and switch
 
 * reset to 0.3 above the nominal gain while en is low
-xm_rsn err enb irst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_rsp err en irst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_rsn err enb irst vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so leakage at 70 c stays far below the integrator current at code 0
+xm_rsp err en irst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 cw_err err vss 10f $ estimate
 .ends amp_loop

@@ -53,37 +53,39 @@ cw_kn kn vss 1f $ estimate
 
 * self-biased inverter, plus side
 xm_head_p yp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_in_p yp xp fp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_load_p yp yp fp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain of 12 keeps the miller load on x small
+xm_in_p yp xp fp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_load_p yp yp fp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets a gain near 20
+xm_neut_p yn xp yn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cancels the differential miller load on xp
 xm_foot_p fp on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_short_p xp ramp sp yp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ isolated pwell on yp, so xp leaks only to yp
 xm_gate_p sp on yp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_park_p yp onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_load_p xp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ swamps the miller change between on and off
+xc_load_p xp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ swamps the miller change between on and off
 cw_yp yp vss 1f $ estimate
 
 * self-biased inverter, minus side
 xm_head_n yn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_in_n yn xn fn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_load_n yn yn fn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gain of 12 keeps the miller load on x small
+xm_in_n yn xn fn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_load_n yn yn fn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets a gain near 20
+xm_neut_n yp xn yp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cancels the differential miller load on xn
 xm_foot_n fn on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_short_n xn ramp sn yn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ isolated pwell on yn, so xn leaks only to yn
 xm_gate_n sn on yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_park_n yn onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc_load_n xn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ swamps the miller change between on and off
+xc_load_n xn vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ swamps the miller change between on and off
 cw_yn yn vss 1f $ estimate
 
 * differential decision
 xm_tail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_pair_p mirror yp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_pair_n decide yn tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_load_d mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_load_m decide mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_pair_p mirror yp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_pair_n decide yn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_load_d mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong inversion, for matching
+xm_load_m decide mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_park_d decide onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_decide decide vss 1f $ estimate
 
 * second gain stage
-xm_amp_n amp decide vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_amp_n amp decide vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_amp_p amp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_park_a amp on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_amp amp vss 1f $ estimate

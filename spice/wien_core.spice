@@ -9,43 +9,37 @@ xm_ebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * r2, diode-connected at y
 xm_r2pn yp yp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8.4 um2 for phase matching, inversion coefficient near 0.2 at code 255
-xm_r2pp yp yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2x nmos width, lvt pmos is the stronger device
+xm_r2pp yp yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l = 1 keeps the lvt pmos saturated, 0.1 v across it at ff and 70 c
 xm_r2nn yn yn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_r2np yn yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm_r2np yn yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * r1, diode-connected at a
 xm_r1pn ap ap vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ g1 = 0.1 g2, output conductance at a makes up the rest of 0.47
-xm_r1pp ap ap vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_r1pp ap ap vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_r1nn an an vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_r1np an an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_r1np an an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * gain stage, cross-coupled so that k g2 vy adds into a
 xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.35 ad=25.056 as=25.056 pd=173.38 ps=173.38 $ k0 = 3.6 by width ratio to r2, the loop trims it by 0.8 either way
-xm_gpp ap yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=172.8 l=0.35 ad=50.112 as=50.112 pd=346.18 ps=346.18
+xm_gpp ap yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
 xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.35 ad=25.056 as=25.056 pd=173.38 ps=173.38
-xm_gnp an yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=172.8 l=0.35 ad=50.112 as=50.112 pd=346.18 ps=346.18
+xm_gnp an yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
 
-* trim current sources
-xm_tad trim_add trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long channel for matching of top and bottom currents
-xm_tas add_top trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tam add_mir trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tnd add_mir add_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so the sink saturates with 0.1 v across it
-xm_tns add_bot add_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* trim current sources, twice the loop's split into each pair
+xm_tad trim_add trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long channel for matching of the pair tails and the sinks
+xm_tas add_top trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tam trim_dc trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_tsd trim_sub trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tss sub_top trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tsm sub_mir trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tmd sub_mir sub_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_tms sub_bot sub_mir vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tss sub_top trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tsm trim_dc trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tdc trim_dc trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tkp ap trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes out the dc of both pairs, i_add + i_sub on each side
+xm_tkn an trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* trim pairs, current-starved inverters with shared sources
-* lvt nmos sits about 0.1 v below the trip point, which leaves room for the sink
-xm_apn ap yn add_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* trim pairs, pmos only: an nmos half would need its sources below 0.1 v at ff and 70 c
 xm_app ap yn add_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_ann an yp add_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm_anp an yp add_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_spn ap yp sub_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm_spp ap yp sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_snn an yn sub_bot vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * quadrature compensation, -gc (va - vy) into y, high range only
@@ -53,10 +47,10 @@ xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96
 * inverter from a into y closes a common-mode loop through the gain stage with gain above one
 xm_csp comp_top rangeb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_csn comp_bot range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gc = 2 x 0.075 g2 = 0.15 g2, for cy near 0.3 c2
-xm_cpp yp qsn comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_cnp yn qsp comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.35 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ gc = 2 x 0.0375 g2 = 0.075 g2, for cy near 0.15 c2
+xm_cpp yp qsn comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.35 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm_cnp yn qsp comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * high-range capacitors
 xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9 $ 2.3 pf, node capacitance at a brings c1 to 1.6 c2

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, and a second set of cases
+came later from another reading of the plan. Each finding that held is kept below with the case that
+showed it, its severity, the fix, and the test or run that covers it. Rows and benches are named as in
+``signoff/oveq.toml``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - High range near 200 kHz, Cy = 0.15 C2: a positive conductance across C2 moves the
+       quadrature phase further from 90 deg (81 deg), and the same correction left on in the low
+       range over-corrects.
+     - high
+     - A negative conductance, -Gc (VA - VY) into Y, on in the high range only. It is driven from
+       the quadrature sense amplifiers (-2 (VA - VY)) rather than from A, because an inverter from A
+       into Y closed a common-mode loop through the gain stage with a gain above one (design notes).
+     - ``quadrature`` rows in both ranges; the nominal sample with the compensation on and off is
+       recorded in the design notes.
+   * - DR2
+     - Code 255, high range, slow corner at 70 C: Cy and the load on A pull the high range below
+       2.2 MHz.
+     - high
+     - High-range C1 and C2 are drawn for the effective network (2.0 pF and 2.3 pF drawn), with the
+       estimated wire and plate loads in the schematic.
+     - ``coverage_high_code255`` on the schematic with its wire loads. The extracted core is not
+       drawn yet.
+   * - DR3
+     - Code 255 at slow and 70 C with the inverters in moderate inversion: gm/I falls and the low
+       range stops near 185 kHz.
+     - high
+     - R2 at 68 squares of NMOS and 24 squares of PMOS, base current of 11 units.
+     - ``coverage_*_code255`` rows. The DC bench that prints gm nUT / I of R2 at each corner is not
+       built yet and is listed as pending (``dr3_bench``).
+   * - DR4
+     - 20 mismatch samples: a trim of K from 2.85 to 3.3 leaves samples that do not start or run
+       away.
+     - high
+     - Two-way trim from Y into A (a cross-coupled and a straight current-starved pair sharing a
+       trim current of I_DAC/5), K0 = 3.6 with about +-0.8 of trim.
+     - ``startup`` and ``quadrature`` print the settled trim (``trim_v``, integrator minus pair
+       reference).
+   * - DR5
+     - Mismatch between halves of R1, R2, C1 or C2 moves the phase by about 0.1 deg per percent.
+     - medium
+     - R2 devices of 8.4 um2 (NMOS) and 24 um2 (PMOS); phase budget split into systematic and
+       mismatch parts.
+     - ``quadrature`` over 20 samples in each range.
+   * - DR6
+     - One fixed code for every mismatch sample spreads the frequency outside 190 to 210 kHz.
+     - medium
+     - Each sample runs the nominal code, makes one secant correction in the same run, then
+       measures. Replica devices of 67 um2 and 192 um2.
+     - ``quadrature_freq`` over 20 samples in each range.
+   * - DR7
+     - Reading the slicer count at the window close misses edges and can tear.
+     - medium
+     - Closed flag returned through two reference flip-flops, 64-cycle timeout, 2048-cycle window.
+     - Logic not built yet; listed as pending (``logic``).
+   * - DR8
+     - A silent oscillator during the search latches a wrong code.
+     - medium
+     - Silent windows repeat their step; the upper neighbour is clamped at 255.
+     - Logic not built yet; listed as pending (``logic``).
+   * - DR9
+     - The CI run was about 12,800 simulated cycles, 48 minutes on eight cores.
+     - medium
+     - 100 points a cycle, only measured nodes saved, 25-cycle search runs, one correction per
+       quadrature sample.
+     - ``make test`` prints the wall time of the whole run.
+   * - DR10
+     - A slicer on Y with 10 fF of input has a 3-sigma offset near its input amplitude.
+     - low
+     - The slicer takes A+ and A- through 100 fF coupling capacitors into self-biased inverters.
+     - ``slicer`` bench over mismatch samples at one third and at full amplitude, counting edges.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A DC offset at A (gain-stage mismatch times K G2 / G1) enters a DC-coupled sum-of-squares
+       detector, and at 1.5 sigma the offset alone satisfies the loop.
+     - high
+     - The detector works on preamplified copies of VY and (VA - VY) through coupling capacitors,
+       so no DC offset of the network or the preamplifiers reaches the squarers. The reference
+       device is coupled to the common mode of all four preamplifiers, so a step of the trip point
+       moves squarers and reference alike.
+     - ``quadrature_amplitude_i`` and ``quadrature_amplitude_q`` (30 to 50 mVpp over the 20
+       mismatch samples in each range).
+   * - 2
+     - No bench checks the slicer transistors, and the frequency shift when the slicer is gated
+       off is unmeasured.
+     - medium
+     - Slicer bench at every corner and at 20 kHz and 2 MHz, counting edges against cycles, with
+       its wake-up time; the whole circuit with the slicer on and off.
+     - ``slicer_edges``, ``slicer_wake`` and ``slicer_shift`` rows.
+   * - 3
+     - The first search window counts before the slicer has biased itself, and the lost MSB is
+       never recovered.
+     - medium
+     - The search repeats its first window at code 128 until two successive non-silent counts
+       agree within one, and the model carries the slicer's measured wake-up time.
+     - Logic and model not built yet; listed as pending (``logic``, ``model``).
