@@ -4,7 +4,7 @@ OVEQ midband: code 128 in each range
 .param ten=2u ncycles=60
 .param fest={(range_hi > 0.5 ? 1.35e6 : 1.35e5) * pwr((11+code)/139, 0.95)}
 .csparam tstop={ten + ncycles/fest}
-.csparam tmax={1/(100*fest)}
+.csparam tmax={1/(150*fest)}
 .include drive.spice
 .control
 save i_p i_n q_p

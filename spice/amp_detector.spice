@@ -42,7 +42,7 @@ xm_rcl vr_low vr ibias vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd
 xm_rcs vr rangeb vr_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_rbn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_rbp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_sqc vr sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one squarer current into the diode
+xm_sqc vr sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one squarer current into the diode
 
 * reference gate sees the common mode of all four preamps and none of their signal
 * it follows any step of the trip point, so the squarer-to-reference ratio holds
@@ -62,12 +62,12 @@ xm_rint err g_ref vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616
 xm_rprp prop_add ibias vss vss sky130_fd_pr__nfet_01v8 w=97.8 l=1 ad=28.362 as=28.362 pd=196.18 ps=196.18 $ 5 x 4 x 4 x 1.223, proportional path
 
 * sum of squares to the integrator (1/4) and the proportional path (5x)
-xm_sqd1 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four equal units, so the 1/4 ratio carries no width effect
-xm_sqd2 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqd3 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqd4 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqi err sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqm sq_prop sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm_sqd1 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal long units: the 1/4 ratio carries no width effect, and drain-induced barrier lowering stays small at the 0.6 v between sq and err
+xm_sqd2 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_sqd3 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_sqd4 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_sqi err sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_sqm sq_prop sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xm_spd sq_prop sq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm_sps prop_sub sq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

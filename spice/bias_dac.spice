@@ -4,7 +4,7 @@
 * iref input and unit gate bias
 xin iref iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xin_unit unit_gate iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xunit_diode unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=20 nf=24 ad=48.72 as=48.72 pd=336.58 ps=336.58 $ 24 units, so one unit is iref/24
+xunit_diode unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=154 l=20 nf=22 ad=44.66 as=44.66 pd=308.58 ps=308.58 $ 22 units, so one unit is iref/22
 
 * cascode bias
 xin_cas cas_bias iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
