@@ -9,8 +9,8 @@
 .param rnet={1e10/fsig} cnet=10p
 .param lag={6.2832e10*cnet} vpeak={amp_mv*1e-3*sqrt(1+lag*lag)}
 
-* count window of whole cycles from the first positive peak of the source 3 us after enable, where
-* the clock is low; it rises after the falling crossing of A+, late by the source lag and the slicer delay
+* count window of whole cycles, opened at the first positive peak of the source 3 us after enable;
+* the clock rises after the falling crossing of A+, so it is low at both ends of the window
 .param tstart={(ceil((ton+3u)*fsig-0.25)+0.25)*period}
 .param tstop={tstart+ncyc*period}
 
@@ -45,18 +45,19 @@ abit3 bit3n bit2n null null bit3 bit3n toggle
 abit4 bit4n bit3n null null bit4 bit4n toggle
 abit5 bit5n bit4n null null bit5 bit5n toggle
 .model toggle d_dff(ic=0)
-abits [bit0 bit1 bit2 bit3 bit4 bit5] [count0 count1 count2 count3 count4 count5] level
-.model level dac_bridge(out_low=0 out_high=1)
+abits [bit0 bit1 bit2 bit3 bit4 bit5] [count0 count1 count2 count3 count4 count5] weight
+.model weight dac_bridge(out_low=0 out_high=1)
 bcount count 0 v={v(count0)+2*v(count1)+4*v(count2)+8*v(count3)+16*v(count4)+32*v(count5)}
 
 .tran {period/400} {tstop+period/8} 0 {period/200}
-.save v(clk) v(count) i(vsup)
+.save v(clk) v(count) i(vsup) v(xdut.hold)
 
 .meas tran count_start find v(count) at={tstart}
 .meas tran count_stop find v(count) at={tstop}
 .meas tran edges param={floor(count_stop-count_start+0.5)+(count_stop < count_start ? 64 : 0)}
 .meas tran edge_error param={edges-ncyc}
 
+* wake-up ends when the output gate opens
 .meas tran release when v(xdut.hold)={vdd/2} fall=1 from={ton}
 .meas tran wake_us param={1e6*(release-ton)}
 

@@ -61,3 +61,43 @@ With L = 0.35 um the gain stage and trim pairs give an output conductance at A o
 by themselves, so R1 was cut to 0.1 G2 and K0 raised to 3.6. The output conductance rises at low
 rail voltage, which raised the code 0 frequency by about 40 % over the ideal law before the PMOS
 change above.
+
+Trim sinks out of headroom at ff and 70 C
+-----------------------------------------
+
+The first trim pairs were current-starved inverters with an lvt NMOS half, whose common source had to
+sit above a current sink. At ff and 70 C, code 0, that source was at 43 mV, the sink was in triode,
+the PMOS half pushed its surplus into A, and A settled 37 mV above the trip point. The pairs are now
+PMOS only, with tails of twice the loop's split, and a matched NMOS sink takes the sum of both pairs'
+DC out of each A node. The sinks have the whole trip-point voltage across them.
+
+Integrator mirror off by 22 % at ff and 70 C
+--------------------------------------------
+
+After the trim change, code 0 at the fast corner still did not start. The operating point showed the
+integrator's squarer copy at 1.22 times one squarer current, which is almost exactly the amplitude
+set point, so the detector read full amplitude from a dead network and the integrator never moved.
+At ff and 70 C the lvt PMOS diode of the squarer mirror sat at 0.12 V, while its copy had 0.66 V
+across it, and drain-induced barrier lowering at L = 2 um made up the difference. The mirror units are
+now 2/8. Code 0 then starts at the fast corner in both ranges.
+
+Straight gain stage as a planted fault
+--------------------------------------
+
+The first planted fault wired the gain stage straight (Y+ into A+). The network then never
+oscillates, the midband bench finds no cycle to measure, and the sign-off tool counts that run as an
+error rather than a failed row, so the fault is not caught as a fail of the function row. The planted
+fault is now the swapped cross-coupling of the two trim pairs, the same kind of slip one stage
+further on. The loop then raises the gain when it means to lower it, the outputs run away to about
+0.9 Vpp, and midband THD reads -22 dB in the low range.
+
+Frequency range across corners
+-------------------------------
+
+The unit current was raised from IREF/24 to IREF/22 after the trim change lowered code 255 by about
+10 %. Across corners and 0 C to 70 C the full run then gave 11.2 kHz to 19.8 kHz at code 0 and
+203 kHz to 308 kHz at code 255 in the low range (10 times that in the high range). The worst code 0
+(fast, 70 C) and the worst code 255 (slow, 70 C) are a factor of 10.3 apart, against the 12.2 that
+the coverage rows need. Two effects take the range: the output conductance at A rises at the low
+rail voltage of code 0, and the R2 PMOS reaches 0.79 of its weak-inversion gm/I at code 255. Both
+rows stay open until the network devices are resized for the corners.

@@ -58,8 +58,7 @@ xm_sin sq g_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xm_sqp sq g_qp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_sqn sq g_qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc_vb ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the squarer bias against gate coupling
-xm_rint err g_ref vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 1.26 squarers, sets about 40 mvpp at the outputs
-xm_rprp prop_add ibias vss vss sky130_fd_pr__nfet_01v8 w=97.8 l=1 ad=28.362 as=28.362 pd=196.18 ps=196.18 $ 5 x 4 x 4 x 1.223, proportional path
+xm_rint err g_ref vss vss sky130_fd_pr__nfet_01v8 w=4.54 l=1 ad=1.3166 as=1.3166 pd=9.66 ps=9.66 $ 1.135 squarers, sets about 40 mvpp at the outputs
 
 * sum of squares to the integrator (1/4) and the proportional path (5x)
 xm_sqd1 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal long units: the 1/4 ratio carries no width effect, and drain-induced barrier lowering stays small at the 0.6 v between sq and err
@@ -67,9 +66,20 @@ xm_sqd2 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xm_sqd3 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_sqd4 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_sqi err sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqm sq_prop sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm_sqm sq_prop sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shorter than the units, so the gate load on sq keeps the detector fast at 3 mhz
 xm_spd sq_prop sq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm_sps prop_sub sq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* reference for the proportional path, through the same kind of mirror chain as the squarer sum,
+* so drain-induced barrier lowering of the long 0.1 v to 1.5 v drain swing cancels between the two
+xm_rprp rq ibias vss vss sky130_fd_pr__nfet_01v8 w=18.16 l=1 ad=5.2664 as=5.2664 pd=36.9 ps=36.9 $ 1.135 x the four squarers
+xm_rqd1 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_rqd2 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_rqd3 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_rqd4 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_rqm rq_prop rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm_rpd rq_prop rq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_rps prop_add rq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 cw_sq sq vss 10f $ estimate
 .ends amp_detector

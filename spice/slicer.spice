@@ -8,11 +8,13 @@ xm_onb_n onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * bias branch
 xm_bias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_bias_en pbias on nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_bias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the current
+xm_bias_n nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two diodes across vdd, 0.6 ua at tt
 xm_bias_up pbias on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_bias_dn nbias onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wake-up delay
+* the ramp itself drives the shorts, so they open slowly and their channel charge returns to y
+* instead of landing on x; run follows only near 0.5 v, once the shorts are off
 xm_ramp_up ramp on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ramp_dn ramp nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the bias current
 xc_ramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -32,6 +34,8 @@ xm_cross_p cross norm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=
 xm_cross_n cross norm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * coupling, plus side
+* while the shorts are closed, one half of each coupling capacitor hangs on the opposite A node, so the
+* charge held at release carries no sample of the sine; that half returns to its own node afterwards
 xc_fix_p ap xp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc_swap_p kp xp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xm_norm_sp kp norm ap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,6 +56,8 @@ cw_xn xn vss 1f $ estimate
 cw_kn kn vss 1f $ estimate
 
 * self-biased inverter, plus side
+* no resistor holds xp while on: the open short is the only path, and it leaks to yp alone, so xp
+* keeps its trip point for seconds and the coupling corner is far below 13 khz
 xm_head_p yp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_in_p yp xp fp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_load_p yp yp fp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets a gain near 20
