@@ -79,17 +79,25 @@ integrator's squarer copy at 1.22 times one squarer current, which is almost exa
 set point, so the detector read full amplitude from a dead network and the integrator never moved.
 At ff and 70 C the lvt PMOS diode of the squarer mirror sat at 0.12 V, while its copy had 0.66 V
 across it, and drain-induced barrier lowering at L = 2 um made up the difference. The mirror units are
-now 2/8. Code 0 then starts at the fast corner in both ranges.
+now 2/8. The proportional path had the same error at ten times the current, which used up a third of
+the trim range. Making its mirror long too slowed node sq enough to give a limit cycle at code 255 in
+the high range (envelope 129 % at the slow corner), so its reference now runs through a copy of the
+same mirror chain and the error cancels between the two sides. Code 0 then starts within 9 cycles at
+the fast corner in both ranges, and the set point was lowered from 1.26 to 1.135 squarer currents,
+because the old value had been tuned with the mirror error in it.
 
 Straight gain stage as a planted fault
 --------------------------------------
 
-The first planted fault wired the gain stage straight (Y+ into A+). The network then never
-oscillates, the midband bench finds no cycle to measure, and the sign-off tool counts that run as an
-error rather than a failed row, so the fault is not caught as a fail of the function row. The planted
-fault is now the swapped cross-coupling of the two trim pairs, the same kind of slip one stage
-further on. The loop then raises the gain when it means to lower it, the outputs run away to about
-0.9 Vpp, and midband THD reads -22 dB in the low range.
+The planted circuit fault wires the gain stage straight (Y+ into A+), which turns K negative. The
+network then never oscillates, the midband bench finds no cycle to measure, and the sign-off tool
+counts function_tt as not measured rather than failed, so it reports no catch. Two faults that keep an
+oscillation going were tried instead. The swapped cross-coupling of the two trim pairs runs away to
+0.9 Vpp (-22 dB) when the network starts above the needed gain, but dies when it starts below it,
+which depends on the code and corner. The detector rail tied to ground ran away in the low range and
+gave an irregular waveform in the high range. Neither catches reliably, so the straight gain stage is
+kept, its row stands in the pending list as a tool row, and ``tests/fault_standin.sh`` stands in. It
+applies the patch to a copy and passes when neither range oscillates at the typical corner.
 
 Frequency range across corners
 -------------------------------
