@@ -19,8 +19,8 @@ def last_cycles(path, count):
     return (t[inside] - edges[0]) / (edges[-1] - edges[0]) * count, vi[inside], vq[inside]
 
 
-def main(folder, output):
-    waves = sorted(pathlib.Path(folder).glob("*/wave.txt"))
+def main(folder, output, runs="*"):
+    waves = sorted(pathlib.Path(folder).glob(f"{runs}/wave.txt"))
     if not waves:
         sys.exit(f"plot_outputs: no wave.txt under {folder}")
     figure, axes = plt.subplots(len(waves), 1, figsize=(6, 2.2 * len(waves)), squeeze=False)
@@ -42,6 +42,6 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_outputs.py RUN_FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_outputs.py RUN_FOLDER OUTPUT.png [RUN_GLOB]")
+    main(*sys.argv[1:])
