@@ -109,3 +109,12 @@ The unit current was raised from IREF/24 to IREF/22 after the trim change lowere
 the coverage rows need. Two effects take the range: the output conductance at A rises at the low
 rail voltage of code 0, and the R2 PMOS reaches 0.79 of its weak-inversion gm/I at code 255. Both
 rows stay open until the network devices are resized for the corners.
+
+Slicer load on A and its enable kick
+------------------------------------
+
+The slicer's 100 fF coupling capacitor works into a node that also carries 145 fF to ground, so
+each A node sees 67 fF to 69 fF, the same with the slicer on or off within 2.4 fF, rather than the
+100 fF that the plan budgets in C1. The difference is within the estimated wire loads. Enabling the
+slicer takes its input nodes from ground to their trip point and pushes A+ and A- up together by
+about 16 mV (tt). The step is common mode and happens when the search starts.

@@ -83,7 +83,8 @@ Findings of the first review
      - A slicer on Y with 10 fF of input has a 3-sigma offset near its input amplitude.
      - low
      - The slicer takes A+ and A- through 100 fF coupling capacitors into self-biased inverters.
-     - ``slicer`` bench over mismatch samples at one third and at full amplitude, counting edges.
+     - ``slicer_edges_mismatch``: the ``slicer`` bench over 20 mismatch samples at one third and at
+       full amplitude, 20 kHz and 2 MHz, counting edges against cycles.
 
 Cases from the second review
 ----------------------------
@@ -113,7 +114,9 @@ Cases from the second review
      - medium
      - Slicer bench at every corner and at 20 kHz and 2 MHz, counting edges against cycles, with
        its wake-up time; the whole circuit with the slicer on and off.
-     - ``slicer_edges``, ``slicer_wake`` and ``slicer_shift`` rows.
+     - ``slicer_edges``, ``slicer_edges_mismatch`` and ``slicer_off`` rows of the slicer bench, which
+       also prints the wake-up time (``wake_us``) for the model, and ``slicer_shift`` on the whole
+       circuit at each range end and corner.
    * - 3
      - The first search window counts before the slicer has biased itself, and the lost MSB is
        never recovered.

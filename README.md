@@ -87,9 +87,14 @@ The reasons for every unmet row are in `signoff/pending`.
 | flow_hold_slack | at least 0 ns | | | no bench yet |
 | quadrature_amplitude_i | 30 to 50 mV | 7.301 to 51.17 | 7.301 to 51.17 | not met |
 | quadrature_amplitude_q | 30 to 50 mV | 5.741 to 44.17 | 5.741 to 44.17 | not met |
+| slicer_edges | 0 to 0 edges | 0 | 0 | met |
+| slicer_edges_mismatch | 0 to 0 edges | 0 (80 runs) | 0 (80 runs) | met |
+| slicer_off | at most 10 nA | 0.053 | 0.046 to 0.104 | met |
 | slicer_shift | -0.3 to 0.3 % | 0.0005884 to 0.008892 | -0.001346 to 0.05245 | met |
 
-Rows below the flow rows are this project's own. The tt column of the quadrature rows covers the 20
+Rows below the flow rows are this project's own. The three slicer-bench rows were added after that
+run, and their figures come from `signoff sim` runs of the slicer bench at each corner (and over 20
+mismatch samples at tt) with the same configuration. The tt column of the quadrature rows covers the 20
 mismatch samples in each range. Start-up reaches its final amplitude from above: the hold offset at
 enable gives about the full amplitude at once, and the outputs then settle down onto the set point.
 
