@@ -7,7 +7,7 @@ PYTHON ?= python3
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
 run:
 	signoff sim signoff/oveq.toml midband --corner tt --at range_hi=0,1
-	$(PYTHON) python/plot_outputs.py build/signoff/oveq/spec/midband build/midband_outputs.png
+	$(PYTHON) python/plot_outputs.py build/signoff/oveq.sim.midband/spec/midband build/midband_outputs.png
 
 test:
 	@start=$$(date +%s); \
