@@ -118,3 +118,13 @@ each A node sees 67 fF to 69 fF, the same with the slicer on or off within 2.4 f
 100 fF that the plan budgets in C1. The difference is within the estimated wire loads. Enabling the
 slicer takes its input nodes from ground to their trip point and pushes A+ and A- up together by
 about 16 mV (tt). The step is common mode and happens when the search starts.
+
+Quadrature compensation on and off
+----------------------------------
+
+The nominal sample of the quadrature bench (tt, no mismatch, one secant correction to about 200 kHz)
+was run with the compensation as designed and with its switches inverted, so that it is on in the low
+range and off in the high range. High range (code 2 to 6): 78.6 deg with the compensation off, 85.9
+deg with Gc = 0.075 G2 and 88.75 deg with Gc = 0.15 G2, which is kept (midband at code 128 then reads
+90.2 deg). Low range (code 140 to 174): 88.4 deg with the compensation off as designed, and 96.6 deg
+with Gc = 0.075 G2 switched on, so it stays off there.

@@ -47,10 +47,10 @@ xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96
 * inverter from a into y closes a common-mode loop through the gain stage with gain above one
 xm_csp comp_top rangeb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_csn comp_bot range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.35 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ gc = 2 x 0.0375 g2 = 0.075 g2, for cy near 0.15 c2
-xm_cpp yp qsn comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.35 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xm_cnp yn qsp comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gc = 2 x 0.075 g2 = 0.15 g2, for cy near 0.3 c2
+xm_cpp yp qsn comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm_cnp yn qsp comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * high-range capacitors
 xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9 $ 2.3 pf, node capacitance at a brings c1 to 1.6 c2
