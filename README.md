@@ -58,26 +58,26 @@ The reasons for every unmet row are in `signoff/pending`.
 
 | Row | Limit | tt | All corners | Status |
 | --- | --- | --- | --- | --- |
-| function_tt | at most -28 dB | -52.95 to -51.23 | -52.95 to -51.23 | met |
-| function | at most -28 dB | -52.95 to -51.23 | -58.11 to -48.71 | met |
-| startup_cycles | at most 40 cycles | 1 to 13 | 1 to 15 | met |
-| amplitude_i | 30 to 50 mV | 32.11 to 48.87 | 32.11 to 55.44 | not met |
-| amplitude_q | 30 to 50 mV | 25.41 to 44.32 | 19.82 to 52.15 | not met |
-| amplitude_loop | at most 2 % | 0.8296 to 1.544 | 0.2111 to 2.614 | not met |
-| coverage_low_code0 | at most 18 kHz | 15.89 to 16.1 | 12.8 to 22.32 | not met |
-| coverage_low_code255 | at least 220 kHz | 264.5 to 283.2 | 223.4 to 339.9 | met |
-| coverage_high_code0 | at most 180 kHz | 155.6 to 163 | 128.1 to 201.9 | not met |
-| coverage_high_code255 | at least 2200 kHz | 2643 to 2935 | 2280 to 3442 | met |
-| thd_20k | at most -28 dB | -50.57 | -63.47 to -50.57 | met |
+| function_tt | at most -28 dB | -52.95 to -49.25 | -52.95 to -49.25 | met |
+| function | at most -28 dB | -52.95 to -49.25 | -58.09 to -47.35 | met |
+| startup_cycles | at most 40 cycles | 1 to 13 | 1 to 16 | met |
+| amplitude_i | 30 to 50 mV | 32.11 to 58.68 | 32.11 to 64.4 | not met |
+| amplitude_q | 30 to 50 mV | 25.41 to 47.38 | 19.81 to 52.85 | not met |
+| amplitude_loop | at most 2 % | 0.6381 to 2.286 | 0.1098 to 3.783 | not met |
+| coverage_low_code0 | at most 18 kHz | 15.89 to 16.1 | 12.8 to 22.33 | not met |
+| coverage_low_code255 | at least 220 kHz | 264.4 to 283.2 | 223.4 to 339.9 | met |
+| coverage_high_code0 | at most 180 kHz | 162.8 to 173.1 | 136.1 to 208.6 | not met |
+| coverage_high_code255 | at least 2200 kHz | 2864 to 3219 | 2502 to 3718 | met |
+| thd_20k | at most -28 dB | -50.55 | -63.47 to -50.55 | met |
 | thd_20k_freq | 19 to 21 kHz | 19.53 | 19.53 to 22.34 | not met |
-| thd_2m | at most -28 dB | -50.81 | -54.5 to -48.13 | met |
-| thd_2m_freq | 1900 to 2100 kHz | 1967 | 1967 to 1979 | met |
-| thd_20k_stretch | at most -35 dB | -50.57 | -63.47 to -50.57 | met (stretch) |
-| thd_2m_stretch | at most -35 dB | -50.81 | -54.5 to -48.13 | met (stretch) |
-| quadrature | 87 to 93 deg | 83.95 to 91.59 | 83.95 to 91.59 | not met |
-| quadrature_freq | 190 to 210 kHz | 193.2 to 207.5 | 193.2 to 207.5 | met |
-| power | at most 0.5 mW | 0.1926 | 0.1926 | met |
-| replica_phase_margin | at least 45 deg | 69.39 to 75.46 | 68.38 to 75.96 | met |
+| thd_2m | at most -28 dB | -48.76 | -53.34 to -46.83 | met |
+| thd_2m_freq | 1900 to 2100 kHz | 1968 | 1959 to 1986 | met |
+| thd_20k_stretch | at most -35 dB | -50.55 | -63.47 to -50.55 | met (stretch) |
+| thd_2m_stretch | at most -35 dB | -48.76 | -53.34 to -46.83 | met (stretch) |
+| quadrature | 87 to 93 deg | 87.11 to 94.17 | 87.11 to 94.17 | not met |
+| quadrature_freq | 190 to 210 kHz | 193.1 to 203.6 | 193.1 to 203.6 | met |
+| power | at most 0.5 mW | 0.1786 | 0.1786 | met |
+| replica_phase_margin | at least 45 deg | 69.39 to 75.46 | 68.37 to 75.96 | met |
 | search | at most 5 % | | | no bench yet |
 | model_agreement | at most 3 % | | | no bench yet |
 | logic_bench | at most 0 checks | | | no bench yet |
@@ -85,16 +85,14 @@ The reasons for every unmet row are in `signoff/pending`.
 | flow_route | at most 0 violations | | | no bench yet |
 | flow_setup_slack | at least 0 ns | | | no bench yet |
 | flow_hold_slack | at least 0 ns | | | no bench yet |
-| quadrature_amplitude_i | 30 to 50 mV | 7.301 to 51.17 | 7.301 to 51.17 | not met |
-| quadrature_amplitude_q | 30 to 50 mV | 5.741 to 44.17 | 5.741 to 44.17 | not met |
+| quadrature_amplitude_i | 30 to 50 mV | 13.11 to 55.57 | 13.11 to 55.57 | not met |
+| quadrature_amplitude_q | 30 to 50 mV | 9.667 to 44.18 | 9.667 to 44.18 | not met |
+| slicer_shift | -0.3 to 0.3 % | -0.0003911 to 0.006964 | -0.01035 to 0.02722 | met |
 | slicer_edges | 0 to 0 edges | 0 | 0 | met |
-| slicer_edges_mismatch | 0 to 0 edges | 0 (80 runs) | 0 (80 runs) | met |
-| slicer_off | at most 10 nA | 0.053 | 0.046 to 0.104 | met |
-| slicer_shift | -0.3 to 0.3 % | 0.0005884 to 0.008892 | -0.001346 to 0.05245 | met |
+| slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met |
+| slicer_off | at most 10 nA | 0.05331 | 0.04624 to 0.1045 | met |
 
-Rows below the flow rows are this project's own. The three slicer-bench rows were added after that
-run, and their figures come from `signoff sim` runs of the slicer bench at each corner (and over 20
-mismatch samples at tt) with the same configuration. The tt column of the quadrature rows covers the 20
+Rows below the flow rows are this project's own. The tt column of the quadrature rows covers the 20
 mismatch samples in each range. Start-up reaches its final amplitude from above: the hold offset at
 enable gives about the full amplitude at once, and the outputs then settle down onto the set point.
 
