@@ -41,8 +41,11 @@ Findings of the first review
        range stops near 185 kHz.
      - high
      - R2 at 68 squares of NMOS and 24 squares of PMOS, base current of 11 units.
-     - ``coverage_*_code255`` rows. The DC bench that prints gm nUT / I of R2 at each corner is not
-       built yet and is listed as pending (``dr3_bench``).
+     - ``coverage_*_code255`` rows. The coverage bench also prints gm/I of both R2 devices at the
+       operating point (``r2n_gm_over_i``, ``r2p_gm_over_i``) at code 0 and 255 at each corner and
+       temperature. At code 255 the NMOS keeps 0.91 to 0.93 of its code 0 value and the PMOS 0.79,
+       so the PMOS is outside the plan's 8 % and the low-range code 255 row is met with little
+       margin (223 kHz at slow and 70 C).
    * - DR4
      - 20 mismatch samples: a trim of K from 2.85 to 3.3 leaves samples that do not start or run
        away.
