@@ -2,7 +2,8 @@ Design notes
 ============
 
 Failures met while building the first transistor-level cut, each with its cause and the change that
-fixed it. Runs named here were made with ``signoff sim`` at the typical corner unless stated.
+fixed it. Figures here come from the schematic (no layout exists yet), from ``signoff sim`` runs at
+the typical corner unless stated, or from the full ``signoff run`` where that is said.
 
 Squarer gates drifted for milliseconds after enable
 ----------------------------------------------------
