@@ -9,7 +9,17 @@ import numpy as np
 POINTS_PER_CYCLE = 64
 MIN_SAMPLES_PER_CYCLE = 16
 HARMONICS = range(2, 10)
-SETTLED_SHARE = 0.9
+
+# start-up ends once both outputs stay inside this band around their final amplitude
+SETTLED_BAND = (0.9, 1.1)
+
+# a tone window whose cycle amplitudes spread more than this share of their mean is
+# still settling, and its THD and phase would read the envelope, not the waveform
+TONE_SETTLING_BAND = 0.05
+
+# fewer rising crossings than this in the part of the record that is searched means
+# that the output does not oscillate; amplitudes are then still measured
+MIN_CROSSINGS = 3
 
 # schmitt band around the mean, as a share of peak to peak. The floor keeps
 # solver ripple on a dead output from being counted as cycles.
@@ -182,35 +192,80 @@ def wrap_deg(angle):
 def phase_deg(x, y, cycles):
     fundamentals = harmonic(x, cycles, 1), harmonic(y, cycles, 1)
     if min(map(abs, fundamentals)) < HYSTERESIS_FLOOR:
-        raise MeasureError("no fundamental on one output, phase is undefined")
+        return None
     lead = np.angle(fundamentals[0]) - np.angle(fundamentals[1])
     return wrap_deg(math.degrees(lead))
 
 
 # kinds
 
+def dead_figures(t, columns, start):
+    # a record with no oscillation: its amplitude is what the second part of the record
+    # shows (near zero for a dead output), and no frequency, THD or phase exists
+    tw = t[t >= start]
+    if len(tw) < 2:
+        raise MeasureError("no data after the start of the measured part")
+    figures = {}
+    for name, v in columns.items():
+        vw = v[t >= start]
+        figures[f"vpp_{name[1:]}_mv"] = 1e3 * (vw.max() - vw.min())
+    return figures
+
+
+def oscillates(t, v, start):
+    level, band = threshold(t, v, start, t[-1])
+    crossings = rising_crossings(t, v, level, band)
+    return np.count_nonzero(crossings > start) >= MIN_CROSSINGS
+
+
+def note(text):
+    print(f"oveq_measure: {text}", file=sys.stderr)
+
+
 def measure_freq(wave, cycles):
     t, vi = wave["time"], wave["vi"]
+    half = (t[0] + t[-1]) / 2
+    if not oscillates(t, vi, half):
+        note("vi does not oscillate, so no frequency is given")
+        return dead_figures(t, {"vi": vi}, half)
     edges = whole_cycles(t, vi, cycles)
     return {"freq_khz": cycles / (edges[-1] - edges[0]) / 1e3}
 
 
 def measure_tone(wave, cycles):
     t, vi, vq = wave["time"], wave["vi"], wave["vq"]
+    half = (t[0] + t[-1]) / 2
+    if not oscillates(t, vi, half):
+        note("vi does not oscillate, so no frequency, THD or phase is given")
+        return dead_figures(t, {"vi": vi, "vq": vq}, half)
     edges = whole_cycles(t, vi, cycles)
+
+    amplitude_i = cycle_peak_to_peak(t, vi, edges)
+    spread = (amplitude_i.max() - amplitude_i.min()) / amplitude_i.mean()
+    if spread > TONE_SETTLING_BAND:
+        raise MeasureError(
+            f"vi: cycle amplitude spreads {spread:.1%} of its mean over the last {cycles} "
+            f"cycles, more than {TONE_SETTLING_BAND:.0%}, so the tone has not settled")
 
     samples = np.searchsorted(t, edges[-1]) - np.searchsorted(t, edges[0])
     points_per_cycle = max(POINTS_PER_CYCLE, 2 * samples // cycles)
     xi = resample(t, vi, edges, points_per_cycle)
     xq = resample(t, vq, edges, points_per_cycle)
 
-    return {
+    figures = {
         "freq_khz": cycles / (edges[-1] - edges[0]) / 1e3,
         "thd_db": thd_db(xi, cycles),
-        "vpp_i_mv": 1e3 * cycle_peak_to_peak(t, vi, edges).mean(),
+        "vpp_i_mv": 1e3 * amplitude_i.mean(),
         "vpp_q_mv": 1e3 * cycle_peak_to_peak(t, vq, edges).mean(),
-        "phase_deg": phase_deg(xi, xq, cycles),
+        "dc_i_mv": 1e3 * time_mean(*window(t, vi, edges[0], edges[-1])),
+        "dc_q_mv": 1e3 * time_mean(*window(t, vq, edges[0], edges[-1])),
     }
+    phase = phase_deg(xi, xq, cycles)
+    if phase is None:
+        note("vq has no fundamental, so no phase is given")
+    else:
+        figures["phase_deg"] = phase
+    return figures
 
 
 def final_period(t, v, enable, first, last):
@@ -220,8 +275,6 @@ def final_period(t, v, enable, first, last):
     level, band = threshold(t, v, start, t[-1])
     crossings = rising_crossings(t, v, level, band)
     crossings = crossings[crossings > start]
-    if len(crossings) < 3:
-        raise MeasureError("vi: no oscillation after enable")
     period = np.median(np.diff(crossings))
 
     for _ in range(3):
@@ -249,6 +302,11 @@ def measure_startup(wave, enable, first, last):
     if not t[0] <= enable < t[-1]:
         raise MeasureError(f"enable time {enable:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
 
+    half = (enable + t[-1]) / 2
+    if not oscillates(t, vi, half):
+        note("vi does not oscillate after enable, so no cycle count is given")
+        return dead_figures(t, {"vi": vi, "vq": vq}, half)
+
     period = final_period(t, vi, enable, first, last)
     edges = enable + period * np.arange(last + 1)
     check_cycles(t, edges, "cycles after enable")
@@ -258,21 +316,26 @@ def measure_startup(wave, enable, first, last):
     final_i = amplitude_i[first:last].mean()
     final_q = amplitude_q[first:last].mean()
 
-    settled = (amplitude_i >= SETTLED_SHARE * final_i) & (amplitude_q >= SETTLED_SHARE * final_q)
+    low, high = SETTLED_BAND
+    settled = np.ones(last, dtype=bool)
+    for amplitude, final in ((amplitude_i, final_i), (amplitude_q, final_q)):
+        settled &= (amplitude >= low * final) & (amplitude <= high * final)
     unsettled = np.flatnonzero(~settled)
     start = unsettled[-1] + 1 if len(unsettled) else 0
-    if start >= last:
-        raise MeasureError(
-            f"outputs do not hold {SETTLED_SHARE:.0%} of their final amplitude by cycle {last}")
 
     envelope = amplitude_i[first:last]
-    return {
-        "freq_khz": 1 / period / 1e3,
-        "cycles": float(start + 1),
+    figures = {"freq_khz": 1 / period / 1e3}
+    if start < last and min(final_i, final_q) > HYSTERESIS_FLOOR:
+        figures["cycles"] = float(start + 1)
+    else:
+        note(f"the outputs do not stay within {low:.0%} to {high:.0%} of their final amplitude "
+             f"by cycle {last}, so no cycle count is given")
+    figures.update({
         "vpp_i_mv": 1e3 * final_i,
         "vpp_q_mv": 1e3 * final_q,
         "envelope_pp_pct": 100 * (envelope.max() - envelope.min()) / envelope.mean(),
-    }
+    })
+    return figures
 
 
 # command line

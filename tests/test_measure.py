@@ -168,7 +168,8 @@ def test_tone_command_line(tmp_path):
     wave = tone(2e6, vpp_i=0.042, vpp_q=0.037, lead_deg=88.0, harmonics=((3, -36.0, 0.0),))
     write_wave(tmp_path / "wave.txt", wave["time"], vi=wave["vi"], vq=wave["vq"])
     result = figures(run("tone", signoff_dir=tmp_path))
-    assert list(result) == ["freq_khz", "thd_db", "vpp_i_mv", "vpp_q_mv", "phase_deg"]
+    assert list(result) == ["freq_khz", "thd_db", "vpp_i_mv", "vpp_q_mv", "dc_i_mv", "dc_q_mv",
+                            "phase_deg"]
     assert result["freq_khz"] == pytest.approx(2000, rel=1e-3)
     assert result["thd_db"] == pytest.approx(-36.0, abs=0.2)
 
@@ -231,7 +232,8 @@ def expected_cycles(*signals):
     settled = np.ones(80, dtype=bool)
     for signal in signals:
         amplitude = np.array([np.ptp(signal(k + fine)) for k in range(80)])
-        settled &= amplitude >= 0.9 * amplitude[60:80].mean()
+        final = amplitude[60:80].mean()
+        settled &= (amplitude >= 0.9 * final) & (amplitude <= 1.1 * final)
     return int(np.flatnonzero(~settled)[-1]) + 2
 
 
@@ -274,6 +276,51 @@ def test_envelope_ripple(ripple_pct):
     assert result["envelope_pp_pct"] == pytest.approx(ripple_pct, abs=0.5)
 
 
+def overshoot(amplitude, peak, tau_cycles):
+    # starts at peak times the final amplitude and decays onto it
+    return lambda cycles: amplitude * (1 + (peak - 1) * np.exp(-np.maximum(cycles, 0) / tau_cycles))
+
+
+@pytest.mark.parametrize("envelope_i, envelope_q, cycles", [
+    # from above: a cycle's peak to peak follows the envelope at mid-cycle, which is
+    # 1.119 of final in cycle 8 and 1.093 in cycle 9, so it settles at the end of cycle 9
+    (overshoot(0.020, 2.0, 4.0), overshoot(0.020, 2.0, 4.0), 10),
+    (overshoot(0.020, 1.5, 6.0), logistic(0.018, 8, 1.5), 11),
+    # from below on one output and from above on the other, in both orders
+    (logistic(0.020, 14, 2.0), overshoot(0.018, 1.8, 3.0), 15),
+    (overshoot(0.018, 1.8, 3.0), logistic(0.020, 14, 2.0), 15),
+])
+def test_startup_two_sided_band(envelope_i, envelope_q, cycles):
+    wave = startup(envelope_i, envelope_q)
+    expected = expected_cycles(lambda c: envelope_i(c) * np.sin(2 * math.pi * c),
+                               lambda c: envelope_q(c) * np.sin(2 * math.pi * c - math.pi / 2))
+    result = measure.measure_startup(wave, ENABLE, 60, 80)
+    assert expected == cycles
+    assert result["cycles"] == pytest.approx(cycles, abs=0.5)
+
+
+def test_startup_above_band_is_not_settled():
+    # an envelope held at 1.15 of its final value until cycle 30 has not settled before it
+    def envelope(cycles):
+        return 0.020 * np.where(cycles < 30, 1.15, 1.0)
+
+    result = measure.measure_startup(startup(envelope, envelope), ENABLE, 60, 80)
+    assert result["cycles"] == pytest.approx(31, abs=0.5)
+
+
+def test_startup_limit_cycle_gives_no_count(capsys):
+    # a 30 % beat never stays inside the band: the amplitudes are still measured
+    def ripple(cycles):
+        return 1 + 0.15 * np.sin(2 * math.pi * cycles / 7)
+
+    envelope = logistic(0.020, 8, 1.5)
+    result = measure.measure_startup(startup(envelope, envelope, ripple=ripple), ENABLE, 60, 80)
+    assert "cycles" not in result
+    assert result["envelope_pp_pct"] > 25
+    assert result["vpp_i_mv"] == pytest.approx(40.0, rel=0.05)
+    assert "no cycle count" in capsys.readouterr().err
+
+
 def test_startup_command_line(tmp_path):
     wave = startup(logistic(0.021, 12, 2.0), logistic(0.019, 20, 3.0))
     write_wave(tmp_path / "wave.txt", wave["time"], vi=wave["vi"], vq=wave["vq"])
@@ -286,13 +333,35 @@ def test_startup_command_line(tmp_path):
 # failures
 
 @pytest.mark.parametrize("noise", [0.0, 1e-9])
-def test_dead_oscillator_fails(tmp_path, command, noise):
+def test_dead_oscillator_is_measured(tmp_path, command, noise):
+    # a flat record is a valid measurement: peak to peak near zero, and no frequency
     t = jittered_time(100 * PERIOD, PERIOD / 100, 5)
     rng = np.random.default_rng(6)
     write_wave(tmp_path / "wave.txt", t,
-               vi=noise * rng.standard_normal(len(t)), vq=noise * rng.standard_normal(len(t)))
-    assert_fails(command("startup", "--enable", ENABLE, signoff_dir=tmp_path), "no oscillation")
-    assert_fails(command("tone", signoff_dir=tmp_path), "whole cycles found")
+               vi=0.4 + noise * rng.standard_normal(len(t)),
+               vq=-0.01 + noise * rng.standard_normal(len(t)))
+    for arguments in (("startup", "--enable", ENABLE), ("tone",), ("freq",)):
+        result = command(*arguments, signoff_dir=tmp_path)
+        values = figures(result)
+        assert "does not oscillate" in result.stderr
+        assert values["vpp_i_mv"] < 1e-5
+        assert not {"freq_khz", "thd_db", "phase_deg", "cycles"} & set(values)
+        if arguments[0] != "freq":
+            assert values["vpp_q_mv"] < 1e-5
+
+
+def test_dying_oscillator_is_measured(tmp_path, command):
+    # rings down from enable: the second half of the record holds what is left of it
+    def decaying(cycles):
+        return 0.020 * np.exp(-cycles / 3)
+
+    wave = startup(decaying, decaying, stop_cycles=100)
+    write_wave(tmp_path / "wave.txt", wave["time"], vi=wave["vi"], vq=wave["vq"])
+    for arguments in (("startup", "--enable", ENABLE), ("tone",)):
+        values = figures(command(*arguments, signoff_dir=tmp_path))
+        assert values["vpp_i_mv"] < 1e-3
+        assert values["vpp_q_mv"] < 1e-3
+        assert "cycles" not in values and "thd_db" not in values
 
 
 def test_final_window_past_end_fails(tmp_path, command):
@@ -308,10 +377,46 @@ def test_too_few_cycles_fails(tmp_path, command):
     assert_fails(command("tone", "--cycles", 20, signoff_dir=tmp_path), "20 needed")
 
 
-def test_dead_quadrature_output_fails(tmp_path, command):
+def test_dead_quadrature_output_gives_no_phase(tmp_path, command):
     wave = tone(200e3, vpp_q=0.0)
     write_wave(tmp_path / "wave.txt", wave["time"], vi=wave["vi"], vq=wave["vq"])
-    assert_fails(command("tone", signoff_dir=tmp_path), "phase is undefined")
+    result = command("tone", signoff_dir=tmp_path)
+    values = figures(result)
+    assert "phase_deg" not in values
+    assert values["vpp_q_mv"] == 0
+    assert values["vpp_i_mv"] == pytest.approx(40.0, rel=0.01)
+    assert "no phase" in result.stderr
+
+
+def test_tone_still_settling_fails():
+    # an envelope that falls by a tenth over the window is not a settled tone
+    wave = tone(200e3, cycles=30)
+    wave["vi"] = wave["vi"] * np.exp(-wave["time"] * 200e3 / 200)
+    with pytest.raises(measure.MeasureError, match="has not settled"):
+        measure.measure_tone(wave, 20)
+
+
+def test_tone_settling_band_edge():
+    # 3 % of droop over the window passes, 7 % fails
+    for droop, settles in ((0.03, True), (0.07, False)):
+        wave = tone(200e3, cycles=30)
+        wave["vi"] = wave["vi"] * (1 - droop * wave["time"] * 200e3 / 20)
+        if settles:
+            measure.measure_tone(wave, 20)
+        else:
+            with pytest.raises(measure.MeasureError, match="has not settled"):
+                measure.measure_tone(wave, 20)
+
+
+@pytest.mark.parametrize("dc_i, dc_q", [(0.003, -0.012), (-0.012, 0.003)])
+def test_dc_offsets_known(dc_i, dc_q):
+    wave = tone(200e3)
+    wave["vi"] = wave["vi"] + dc_i
+    wave["vq"] = wave["vq"] + dc_q
+    result = measure.measure_tone(wave, 20)
+    assert result["dc_i_mv"] == pytest.approx(1e3 * dc_i, abs=0.02)
+    assert result["dc_q_mv"] == pytest.approx(1e3 * dc_q, abs=0.02)
+    assert result["vpp_i_mv"] == pytest.approx(40.0, rel=0.01)
 
 
 def test_result_not_finite_fails(tmp_path, command, monkeypatch):
@@ -358,8 +463,9 @@ def test_bad_rows_fail(command, case, words):
 def test_missing_vq_fails_only_where_needed(command):
     assert_fails(command("startup", "--enable", 0, "--file", CASES / "missing_vq_wave.txt"),
                  "no column 'vq'")
-    # freq reads vi alone, and this file is too short to hold a cycle
-    assert_fails(command("freq", "--file", CASES / "missing_vq_wave.txt"), "whole cycles found")
+    # freq reads vi alone; this file holds no cycle, so only its amplitude is given
+    values = figures(command("freq", "--file", CASES / "missing_vq_wave.txt"))
+    assert list(values) == ["vpp_i_mv"]
 
 
 def test_bad_options_fail(command):
