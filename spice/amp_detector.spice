@@ -4,25 +4,25 @@
 * preamps on the network rail, gain of 4 set by width ratio
 * in-phase: -4 vy, quadrature: -2 (va - vy) from currents of a and the opposite y summed into one load
 xm_ipn o_ip yp vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 2g with g = 0.2 g2
-xm_ipp o_ip yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xm_ipp o_ip yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xm_inn o_in yn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xm_inp o_in yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xm_inp o_in yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xm_qpan o_qp ap vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ g from a+
-xm_qpap o_qp ap vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_qpap o_qp ap vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qpyn o_qp yn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ g from y-
-xm_qpyp o_qp yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_qpyp o_qp yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnan o_qn an vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_qnap o_qn an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_qnap o_qn an vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnyn o_qn yp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_qnyp o_qn yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_qnyp o_qn yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_lipn o_ip o_ip vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ load g/2
-xm_lipp o_ip o_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_lipp o_ip o_ip vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_linn o_in o_in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_linp o_in o_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_linp o_in o_in vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_lqpn o_qp o_qp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_lqpp o_qp o_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_lqpp o_qp o_qp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_lqnn o_qn o_qn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_lqnp o_qn o_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_lqnp o_qn o_qn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * coupling removes the offsets of the network and the preamps
 xc_ip o_ip g_ip sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 ff against about 15 ff of squarer gate
@@ -68,7 +68,7 @@ xm_sqd4 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xm_sqi err sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_sqm sq_prop sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shorter than the units, so the gate load on sq keeps the detector fast at 3 mhz
 xm_spd sq_prop sq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_sps prop_sub sq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_sps prop_sub sq_prop vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * reference for the proportional path, through the same kind of mirror chain as the squarer sum,
 * so drain-induced barrier lowering of the long 0.1 v to 1.5 v drain swing cancels between the two
@@ -79,7 +79,7 @@ xm_rqd3 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xm_rqd4 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_rqm rq_prop rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm_rpd rq_prop rq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_rps prop_add rq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm_rps prop_add rq_prop vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 cw_sq sq vss 10f $ estimate
 .ends amp_detector

@@ -3,12 +3,12 @@
 
 * replica inverter
 xrep_n vlt vlt vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.35 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 67 um2, 8x the r2 inverter, its matching sets the frequency
-xrep_p vlt vlt irail irail sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 192 um2, 8x the r2 inverter
+xrep_p vlt vlt irail vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 192 um2, 8x the r2 inverter
 
 * follower
 * xfollow and xsink copy the replica devices at the same current and drain voltages, so vdda
 * settles where xfollow drops exactly what xrep_p drops.
-xfollow fold vlt vdda vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58
+xfollow fold vlt vdda vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xsink fold vlt vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.35 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xsink_extra fold extra_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes back the cascode current
 

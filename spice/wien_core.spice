@@ -9,54 +9,64 @@ xm_ebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * r2, diode-connected at y
 xm_r2pn yp yp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8.4 um2 for phase matching, inversion coefficient near 0.2 at code 255
-xm_r2pp yp yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l = 1 keeps the lvt pmos saturated, 0.1 v across it at ff and 70 c
+xm_r2pp yp yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l = 1 keeps the lvt pmos saturated, 0.1 v across it at ff and 70 c
 xm_r2nn yn yn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_r2np yn yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_r2np yn yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * r1, diode-connected at a
-xm_r1pn ap ap vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ g1 = 0.1 g2, output conductance at a makes up the rest of 0.47
-xm_r1pp ap ap vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_r1nn an an vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_r1np an an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_r1pn ap ap vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 0.3 g2, output conductance at a brings g1 to 0.4 g2
+xm_r1pp ap ap vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xm_r1nn an an vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xm_r1np an an vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * gain stage, cross-coupled so that k g2 vy adds into a
-xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.35 ad=25.056 as=25.056 pd=173.38 ps=173.38 $ k0 = 3.6 by width ratio to r2, the loop trims it by 0.8 either way
-xm_gpp ap yn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
-xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=86.4 l=0.35 ad=25.056 as=25.056 pd=173.38 ps=173.38
-xm_gnp an yp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=86.4 l=1 ad=25.056 as=25.056 pd=173.38 ps=173.38
+xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.35 ad=19.836 as=19.836 pd=138.18 ps=138.18 $ k0 = 2.6 by width ratio to r2 in the high range, where the compensation supplies part of the gain
+xm_gpp ap yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=1 ad=19.836 as=19.836 pd=138.18 ps=138.18
+xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.35 ad=19.836 as=19.836 pd=138.18 ps=138.18
+xm_gnp an yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=1 ad=19.836 as=19.836 pd=138.18 ps=138.18
 
-* trim current sources, twice the loop's split into each pair
-xm_tad trim_add trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long channel for matching of the pair tails and the sinks
-xm_tas add_top trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* low-range gain segment, adds 0.35 to k0
+xm_lpn ap yn low_pn vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_lpp ap yn low_pp vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_lnn an yp low_nn vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_lnp an yp low_np vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xm_lspn low_pn range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of kohm, far below the segment's source impedance
+xm_lspp low_pp rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_lsnn low_nn range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_lsnp low_np rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* trim current sources, a quarter of the loop's split into each pair tail
+xm_tad trim_add trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units against one, so each side gets an eighth
+xm_tas add_top trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_tam trim_dc trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tsd trim_sub trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tss sub_top trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tsd trim_sub trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm_tss sub_top trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_tsm trim_dc trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tdc trim_dc trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tkp ap trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes out the dc of both pairs, i_add + i_sub on each side
+xm_tdc trim_dc trim_dc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tkp ap trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes out the dc of both pairs, an eighth of the loop's split on each side
 xm_tkn an trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * trim pairs, pmos only: an nmos half would need its sources below 0.1 v at ff and 70 c
-xm_app ap yn add_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_anp an yp add_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_spp ap yp sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_app ap yn add_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l = 1 keeps their output conductance at a small, about 1.6 i_r2 per side spans k by 0.8
+xm_anp an yp add_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_spp ap yp sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * quadrature compensation, -gc (va - vy) into y, high range only
 * driven from the quadrature sense outputs (qsp = -2 (va+ - vy+)), not from a, because an
 * inverter from a into y closes a common-mode loop through the gain stage with gain above one
-xm_csp comp_top rangeb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_csp comp_top rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_csn comp_bot range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ gc = 2 x 0.075 g2 = 0.15 g2, for cy near 0.3 c2
-xm_cpp yp qsn comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xm_cnp yn qsp comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ gc = 2 x 0.033 g2, set by the quadrature bench near 200 khz
+xm_cpp yp qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm_cnp yn qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * high-range capacitors
-xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9 $ 2.3 pf, node capacitance at a brings c1 to 1.6 c2
-xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9
-xc_c2p ap yp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pf, bottom plate on a keeps y light
-xc_c2n an yn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ 2.69 pf, with the node capacitance at a the two outputs come out equal
+xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+xc_c2p ap yp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ 1.74 pf, bottom plate on a keeps y light
+xc_c2n an yn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 cp_c2p ap vss 110f $ estimate, c2 bottom plate
 cp_c2n an vss 110f $ estimate, c2 bottom plate
 
