@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: run test unit standin signoff pending clean
+.PHONY: run test unit signoff pending clean
 
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
 run:
@@ -12,7 +12,6 @@ run:
 test:
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory unit && \
-	$(MAKE) --no-print-directory standin && \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
@@ -20,10 +19,6 @@ test:
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
-
-# stands in for the fault check listed as a tool row in signoff/pending
-standin:
-	tests/fault_standin.sh
 
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

@@ -12,9 +12,9 @@
 .control
 save i_p i_n q_p xdut.err xdut.iloop vsup#branch
 
-* first guess from f = f128 ((11 + code) / 139)^0.95
+* first guess from f = f128 ((10 + code) / 138)^0.95
 let slope = 0.95
-let code_now = floor(139*exp(ln(target/f128)/slope) - 11 + 0.5)
+let code_now = floor(138*exp(ln(target/f128)/slope) - 10 + 0.5)
 if code_now < 0
   let code_now = 0
 end
@@ -22,14 +22,14 @@ if code_now > 255
   let code_now = 255
 end
 
-* runs of 25 cycles, each moving the code by the secant of log f against log (11 + code)
+* runs of 25 cycles, each moving the code by the secant of log f against log (10 + code)
 let run = 0
 let code_last = -1
 let freq_last = 0
 while run < search_runs
   alterparam code = $&code_now
   reset
-  let fguess = f128*exp(slope*ln((11+code_now)/139))
+  let fguess = f128*exp(slope*ln((10+code_now)/138))
   let tstop = ten + 25/fguess
   let tmax = 1/(100*fguess)
   tran $&tmax $&tstop 0 $&tmax
@@ -40,12 +40,12 @@ while run < search_runs
   echo "search: code $&code_now freq $&freq_now"
   if code_last >= 0
     if code_last <> code_now
-      let slope = ln(freq_now/freq_last)/ln((11+code_now)/(11+code_last))
+      let slope = ln(freq_now/freq_last)/ln((10+code_now)/(10+code_last))
     end
   end
   let code_last = code_now
   let freq_last = freq_now
-  let code_now = floor((11+code_now)*exp(ln(target/freq_now)/slope) - 11 + 0.5)
+  let code_now = floor((10+code_now)*exp(ln(target/freq_now)/slope) - 10 + 0.5)
   if code_now < 0
     let code_now = 0
   end

@@ -1,4 +1,4 @@
-* bias_dac: iref mirror, 11-unit base plus 8-bit binary pmos dac, bias copies
+* bias_dac: iref mirror, 10-unit base plus 8-bit binary pmos dac, bias copies
 .subckt bias_dac vdd vss iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm
 
 * iref input and unit gate bias
@@ -32,7 +32,7 @@ xinv0n sw0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * rail dac
 * every unit is one 7 um finger at l=20 (nf = units), so the narrow-width terms of the
 * model are the same in every bit and the 127 to 128 step holds at the corners.
-xmain_base main_base unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=77 l=20 nf=11 ad=22.33 as=22.33 pd=154.58 ps=154.58
+xmain_base main_base unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=20 nf=10 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 10 units at code 0 give code 255 26.5 times its current, the range the corners need
 xmain7 main7 unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=896 l=20 nf=128 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
 xmain6 main6 unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=448 l=20 nf=64 ad=129.92 as=129.92 pd=896.58 ps=896.58
 xmain5 main5 unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=20 nf=32 ad=64.96 as=64.96 pd=448.58 ps=448.58
@@ -58,7 +58,7 @@ xmain0_sw main_sum sw0 main0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 
 xmain_cas irail cas_bias main_sum vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * copy dac, same units, for the scaled outputs
-xcopy_base copy_base unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=77 l=20 nf=11 ad=22.33 as=22.33 pd=154.58 ps=154.58
+xcopy_base copy_base unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=20 nf=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xcopy7 copy7 unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=896 l=20 nf=128 ad=259.84 as=259.84 pd=1792.58 ps=1792.58
 xcopy6 copy6 unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=448 l=20 nf=64 ad=129.92 as=129.92 pd=896.58 ps=896.58
 xcopy5 copy5 unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=20 nf=32 ad=64.96 as=64.96 pd=448.58 ps=448.58

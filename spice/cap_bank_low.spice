@@ -1,9 +1,9 @@
 * cap_bank_low: capacitors that the range switches add in the low range
 .subckt cap_bank_low vss c1p c1n c2ap c2an c2yp c2yn
-xc_c1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=101.4 l=101.4 $ 20.6 pf, with the high-range c1 and node capacitance the two outputs come out equal
-xc_c1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=101.4 l=101.4
-xc_c2p c2yp c2ap sky130_fd_pr__cap_mim_m3_1 w=89 l=89 $ 15.8 pf, centres code 0 and 255 on the coverage limits over corners; bottom plate on the a side
-xc_c2n c2yn c2an sky130_fd_pr__cap_mim_m3_1 w=89 l=89
+xc_c1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=99.3 l=99.3 $ 19.7 pf, with the high-range c1 and node capacitance the two outputs come out equal
+xc_c1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=99.3 l=99.3
+xc_c2p c2yp c2ap sky130_fd_pr__cap_mim_m3_1 w=86.8 l=86.8 $ 15.1 pf, centres code 0 and 255 on the coverage limits over corners; bottom plate on the a side
+xc_c2n c2yn c2an sky130_fd_pr__cap_mim_m3_1 w=86.8 l=86.8
 cp_c2p c2ap vss 0.77p $ estimate, bottom plate of c2
 cp_c2n c2an vss 0.77p $ estimate, bottom plate of c2
 cw_c1p c1p vss 30f $ estimate, wire to the bank

@@ -20,16 +20,16 @@ xm_r1nn an an vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.35 ad=1.856 as=1.856 pd=
 xm_r1np an an vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * gain stage, cross-coupled so that k g2 vy adds into a
-xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.35 ad=19.836 as=19.836 pd=138.18 ps=138.18 $ k0 = 2.6 by width ratio to r2 in the high range, where the compensation supplies part of the gain
-xm_gpp ap yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=1 ad=19.836 as=19.836 pd=138.18 ps=138.18
-xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=68.4 l=0.35 ad=19.836 as=19.836 pd=138.18 ps=138.18
-xm_gnp an yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=1 ad=19.836 as=19.836 pd=138.18 ps=138.18
+xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=66.6 l=0.35 ad=19.314 as=19.314 pd=134.58 ps=134.58 $ k0 = 2.78 by width ratio to r2, centred on the low range's need
+xm_gpp ap yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=66.6 l=1 ad=19.314 as=19.314 pd=134.58 ps=134.58
+xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=66.6 l=0.35 ad=19.314 as=19.314 pd=134.58 ps=134.58
+xm_gnp an yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=66.6 l=1 ad=19.314 as=19.314 pd=134.58 ps=134.58
 
-* low-range gain segment, adds 0.35 to k0
-xm_lpn ap yn low_pn vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_lpp ap yn low_pp vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_lnn an yp low_nn vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_lnp an yp low_np vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* high-range gain segment, adds 0.38 to k0 for the larger c1/c2 of the high range
+xm_lpn ap yn low_pn vss sky130_fd_pr__nfet_01v8 w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm_lpp ap yn low_pp vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm_lnn an yp low_nn vss sky130_fd_pr__nfet_01v8 w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xm_lnp an yp low_np vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xm_lspn low_pn range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of kohm, far below the segment's source impedance
 xm_lspp low_pp rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_lsnn low_nn range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,10 +63,10 @@ xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.23
 xm_cnp yn qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * high-range capacitors
-xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7 $ 2.69 pf, with the node capacitance at a the two outputs come out equal
-xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
-xc_c2p ap yp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ 1.74 pf, bottom plate on a keeps y light
-xc_c2n an yn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.18 pf, with the node capacitance at a the two outputs come out equal
+xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xc_c2p ap yp sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9 $ 1.45 pf, bottom plate on a keeps y light
+xc_c2n an yn sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
 cp_c2p ap vss 110f $ estimate, c2 bottom plate
 cp_c2n an vss 110f $ estimate, c2 bottom plate
 
