@@ -129,3 +129,136 @@ range and off in the high range. High range (code 2 to 6): 78.6 deg with the com
 deg with Gc = 0.075 G2 and 88.75 deg with Gc = 0.15 G2, which is kept (midband at code 128 then reads
 90.2 deg). Low range (code 140 to 174): 88.4 deg with the compensation off as designed, and 96.6 deg
 with Gc = 0.075 G2 switched on, so it stays off there.
+
+Bias and rail slow after a supply ramp
+--------------------------------------
+
+Every bench used to start from a solved operating point. With the supply, the reference supply and
+the pins ramped from 0 V in 10 us and no operating point solved (``uic``), the DAC current and the
+bias outputs came within 1 % of their final values 143 us to 186 us after the ramp began, and VDDA
+after 109 us to 360 us. The integrator level ``err`` followed at 101 us to 162 us, so an enable at
+50 us started the amplitude loop from the wrong state. These figures are from the ``powerup_bias``
+testbench on the previous netlists of ``bias_dac`` and ``replica_rail`` (``signoff sim`` at tt, slow
+and fast, both ranges, codes 0 and 255, schematic).
+
+The ramp carries every PMOS mirror gate up with vdd, because most of its gate capacitance is to the
+source. The unit gate held about 85000 um2 of gate (both DAC arrays and the IREF copies) and only
+the 1 uA of the unit diode pulled it back down. The fold gate did the same at a fifth of the DAC
+current. In the rail, ref_gate (7200 um2) came down only at the current of the kick device, and the
+pass gate could not move before that.
+
+Each of the three gates now has a start-up pull. A short PMOS copy of the gate's current is compared
+with a narrow NMOS copy of the current that feeds it (IREF for the unit gate, copy_sum for the fold
+gate, vlt for ref_gate). While the copy is the weaker, an inverter turns on an NMOS that pulls the
+gate down. The pulls release at about two thirds, one half and 40 % of the final current, and are off
+in operation (the testbench prints the pull gates, all below 20 nV at the end of the run). The last
+few percent settle with the time constant of the diode-connected gate, so the unit diode now takes
+three copies of IREF (66 units, 3 uA) and settles three times faster. The DAC current moves by no more
+than 0.25 % at any corner. The replica rail phase margin is unchanged at 68.4 deg to 76.0 deg over
+codes 0 and 255 at tt, slow and fast (``replica`` testbench, ``signoff sim``, schematic).
+
+The same testbench on the new netlists gives the times below, in microseconds from the start of the
+ramp (``signoff sim signoff/oveq.toml powerup_bias --corner X --at range_hi=0,1 --at code=0,255``,
+schematic). Each cell is the worst of both ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - DAC current
+     - Bias outputs
+     - VDDA
+     - ``err``
+   * - tt, 0
+     - 23.6
+     - 30.0
+     - 31.4
+     - 48.7
+   * - tt, 255
+     - 15.6
+     - 16.2
+     - 9.2
+     - 47.9
+   * - slow, 0
+     - 22.4
+     - 34.0
+     - 38.0
+     - 51.5
+   * - slow, 255
+     - 24.3
+     - 33.0
+     - 13.1
+     - 51.2
+   * - fast, 0
+     - 35.1
+     - 42.0
+     - 31.8
+     - 45.8
+   * - fast, 255
+     - 27.9
+     - 28.5
+     - 16.1
+     - 44.0
+
+The slowest signal (42 us, fast corner, code 0) leaves 58 us before en may rise at 100 us. The
+``powerup_settling`` row holds the slowest of the DAC current, the bias outputs and VDDA to 70 us.
+``err`` belongs to the amplitude loop, is printed for reference and is not part of that row.
+
+Zero-current state of the rail reference
+----------------------------------------
+
+The reference branch of the rail (xref_p, xref_cas, xref_n) and the cascode bias (xbias_p into
+fold_bias) hold each other at zero current, because xref_cas takes its gate from fold_bias. Only
+xkick, a 12/0.35 device across the cascode, left that state, and how much current it carried
+depended on vlt against ref_low at each corner. xkick is removed. The sensed pull on ref_gate ends
+the zero-current state as soon as irail flows, at every corner, and lets go once the reference
+current is about 40 % of its final value.
+
+First start-up pulls too weak or too late
+-----------------------------------------
+
+The first pulls were PMOS devices with the sense node as gate, source on the pulled gate and body at
+vdd. At the slow corner the unit gate settles near 1.06 V, where such a device has almost no drive
+left, so the pull stopped short and the DAC current crept up at the diode's own rate. The sense node
+now drives an inverter and an NMOS pull, whose drive does not depend on the level of the pulled gate.
+
+The first NMOS sinks of the sense nodes were stacks of four long devices. copy_sum stays near 0 V
+until the DAC current flows, so the inner nodes of the fold stack floated up during the ramp and the
+fold pull came on about 14 us late. Each sink is now one narrow device.
+
+The first PMOS copies had the length of the mirrors they copy (16 um to 20 um). At tens of nanoamps
+their drain capacitance made the sense nodes slow, and the fold pull overshot to several times the
+final fold current, which then recovered at the fold gate's own time constant. The copies are now
+4 um long.
+
+Start-up pulls that fired without a reference
+---------------------------------------------
+
+With the reference current at zero, each sense node started at 0 V and its pull fired once during the
+ramp. That left the DAC and the rail conducting, with a current that decayed over milliseconds as the
+diode-connected gates crept back up. A 4 um by 4 um MIM capacitor from vdd to each sense node now
+lifts it with the supply, so a pull fires only once its reference current has pulled the sense node
+down. With the IREF pin open, the supply current 1 ms after the ramp is 2.1 nA at tt and 112 nA at
+the fast corner, the same as with the previous netlists (hand run of the same ramp, schematic).
+
+Sensed currents rang in the testbench
+-------------------------------------
+
+``powerup_bias`` measures the bias currents through zero-volt sources. With trapezoidal integration
+those currents alternated between two values from one time step to the next, up to 13 % apart, long
+after every node voltage had settled, so the 1 % test never passed. The testbench integrates with
+gear, which does not ring.
+
+Common mode of node A in the low range
+--------------------------------------
+
+With the bias and rail settled, the ``powerup`` testbench at the fast corner in the low range needs 25
+cycles after enable against 9 cycles in the ``startup`` testbench, which starts from an operating
+point (``signoff sim`` at fast, code 0, schematic). The outputs overshoot to 53 mVpp and then stay
+below 90 % of their final 32.8 mVpp until cycle 25. At enable, A+ and A- are still 35 mV to 48 mV
+below their final level at all three corners, and they reach 1 % of it only 330 us to 560 us after the
+ramp (hand run of the same ramp with en low, low range, code 0, schematic). In the high range they
+settle within 31 us. The common mode of A is held by R1 alone (G1 = 0.1 G2) against C1 and C2, which
+gives a time constant near 2 / f0, about 100 us to 160 us at code 0 in the low range. The quadrature
+squarer gates of the detector follow A. The fix belongs to the network and is not made yet, so
+powerup_cycles in the low range depends on how far A is from its level at enable.

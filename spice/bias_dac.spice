@@ -3,8 +3,10 @@
 
 * iref input and unit gate bias
 xin iref iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xin_unit unit_gate iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xunit_diode unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=154 l=20 nf=22 ad=44.66 as=44.66 pd=308.58 ps=308.58 $ 22 units, so one unit is iref/22
+xin_unit1 unit_gate iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ three copies of iref, so the unit gate settles three times faster
+xin_unit2 unit_gate iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xin_unit3 unit_gate iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xunit_diode unit_gate unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=462 l=20 nf=66 ad=133.98 as=133.98 pd=924.58 ps=924.58 $ 66 units, so one unit is iref/22
 
 * cascode bias
 xin_cas cas_bias iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -95,6 +97,25 @@ xdet det_top unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=20 nf=24 ad=4
 xloop loop_top unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=20 nf=24 ad=48.72 as=48.72 pd=336.58 ps=336.58
 xdet_cas idet cas_bias det_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloop_cas iloop cas_bias loop_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* unit gate start-up
+* the supply ramp drags unit_gate up with vdd, and the diode current alone takes about 100 us to
+* pull the dac arrays back down. xstart_pull does it while the sensed unit current is below about
+* two thirds of its final value. start_sense then sits near vdd and the helper draws no current.
+xstart_copy start_sense unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ about iref/3, short to keep start_sense fast
+xstart_sink start_sense iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about iref/5
+xstart_hold vdd start_sense sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ lifts start_sense with the supply, so nothing pulls without iref
+xstart_invp start_on start_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, input swings rail to rail
+xstart_invn start_on start_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_pull unit_gate start_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, the arrays slew in a few us
+
+* fold gate start-up, released at about half the fold current
+xfold_copy fold_sense fold_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about dac current / 12
+xfold_sink fold_sense copy_sum vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about dac current / 25
+xfold_hold vdd fold_sense sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xstart_hold
+xfold_invp fold_on fold_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, input swings rail to rail
+xfold_invn fold_on fold_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfold_pull fold_gate fold_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker, fold_gate carries a twentieth of the unit gate area
 
 * wire load estimates
 cw_unit_gate unit_gate vss 20f $ estimate, net spans both dac arrays

@@ -20,7 +20,16 @@ xdrive_load fb_drive ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=16 ad=
 xref_n ref_low vlt vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xref_cas ref_gate fold_bias ref_low vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xref_p ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xkick ref_gate vlt ref_low vss sky130_fd_pr__nfet_01v8 w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ start-up, off once fold_bias is up
+
+* reference start-up
+* ref_gate and fold_bias hold each other at zero current, so xstart_pull pulls ref_gate down until
+* the sensed reference current is about 40 % of its final value, whatever the corner.
+xstart_copy start_sense ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about irail / 12, short to keep start_sense fast
+xstart_sink start_sense vlt vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about irail / 30, replica length
+xstart_hold vdd start_sense sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ lifts start_sense with the supply, so nothing pulls without irail
+xstart_invp start_on start_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, input swings rail to rail
+xstart_invn start_on start_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_pull ref_gate start_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, ref_gate carries 7200 um2 of gate
 
 * copy of the cascode current
 xextra_src extra_high ref_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
