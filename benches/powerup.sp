@@ -7,7 +7,7 @@ OVEQ powerup: supply ramp from 0 V with no operating point, en raised after the 
 
 * 88 cycles at the estimate give at least 80 at the slowest corner
 .param ncycles=88
-.param fest={(range_hi > 0.5 ? 1.35e6 : 1.35e5) * pwr((11+code)/139, 0.95)}
+.param fest={(range_hi > 0.5 ? 1.35e6 : 1.35e5) * pwr((10+code)/138, 0.95)}
 .csparam tstop={tpu + ncycles/fest}
 .csparam tmax={1/(100*fest)}
 
