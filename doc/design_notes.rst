@@ -262,3 +262,59 @@ settle within 31 us. The common mode of A is held by R1 alone (G1 = 0.1 G2) agai
 gives a time constant near 2 / f0, about 100 us to 160 us at code 0 in the low range. The quadrature
 squarer gates of the detector follow A. The fix belongs to the network and is not made yet, so
 powerup_cycles in the low range depends on how far A is from its level at enable.
+
+Trim pairs set the output conductance at A
+------------------------------------------
+
+An operating point at code 0 (tt, en high, schematic) showed 2.07 uS of conductance at each A node
+against 3.12 uS for G2. R1 gave 0.38 uS of it, the gain stage 0.23 uS and the two trim pairs 1.36 uS.
+The trim pairs were PMOS at L = 0.35 um carrying ten times the R2 current, where drain-induced barrier
+lowering gives gds/gm near 0.09. At ff and 70 C the lvt PMOS halves of the network also had only
+0.1 V across them, so their conductance rose further and code 0 ran at 22.3 kHz. The trim pairs are
+now L = 1 um and carry an eighth of the loop's split on each side, and every network PMOS has its
+well on vdd instead of VDDA. The body effect raises the PMOS gate voltage by about 0.2 V, so each
+PMOS keeps at least 0.3 V across it (VDDA rises from 0.67 V to 0.87 V at code 0, tt). The output
+conductance at A is then 0.08 G2 to 0.10 G2 at tt and fast, and R1 was widened to 0.3 G2.
+
+The two ranges need different gain
+----------------------------------
+
+With one K0 for both ranges, the high range either ran away (about 110 mVpp) or did not start,
+while the low range settled. The high range's C1/C2 is set by the drawn high-range caps and the
+node capacitance, and the compensation changes the K needed as well. The cap ratio of each range
+was chosen so that the two outputs come out equal (Q/I of 0.87 in the high range and 1.13 in the low
+range before), and the gain stage was split into a main part (K0 = 2.78) and a segment of 0.38 that
+the range pin switches on in the high range. The settled integrator split is then -2 % to +37 % of
+its span at every corner and code end (startup bench).
+
+Proportional path took the trim span
+------------------------------------
+
+After the trim pairs were cut to an eighth of their current, code 255 in the low range at the fast
+corner died and restarted (envelope 99 %). The detector's proportional path puts about 0.5 uA of DC
+into the trim diodes against 0.1 uA from the integrator at code 0, so the integrator kept only a
+sixth of the trim span. The integrator's steering tail is now four times the trim current. A smaller
+integrator capacitor alone then made the envelope ring (5 % to 20 % peak to peak in the high range),
+so the proportional mirror was made three times stronger, and the loop settles within 10 to 23 cycles
+with an envelope under 0.4 % at every corner.
+
+Compensation and the frequency range
+------------------------------------
+
+After the core change the high range ran at 94.5 deg at code 128 with Gc = 0.15 G2, so Gc was cut to
+about 0.067 G2, which gives 89.5 to 92.3 deg over six mismatch samples near 200 kHz. The smaller Gc
+lowered the high range's code 255 frequency, and the worst code 255 (slow, 70 C) against the worst
+code 0 (fast, 0 C) fell to 12.16, below the 12.2 that the coverage rows need. The DAC base went from
+11 to 10 units, which gives 26.5 times the code 0 current at code 255, and the caps of both ranges
+were scaled to centre code 0 and code 255 on their limits.
+
+DC offset of the quadrature output
+----------------------------------
+
+With the trim change the offset of q at code 128 fell from 12 mV to 19 mV to between -6 mV and
++8 mV over corners (midband bench, schematic), and the high range carries most of it. At the operating
+point in the high range the compensation inverters' inputs sit 28 mV above the network's trip point,
+so their NMOS halves sink 43 nA more than their PMOS halves take from Y. In the low range the trim
+sinks take 1.6 % more than the trim pairs give. Over mismatch the offset reaches 37 mV, because the
+sink mirrors carry several times the R2 current. A servo of the DC of A to that of Y is the fix that
+remains, and the offset rows stay pending until then.

@@ -127,3 +127,75 @@ Cases from the second review
      - The search repeats its first window at code 128 until two successive non-silent counts
        agree within one, and the model carries the slicer's measured wake-up time.
      - Logic and model not built yet; listed as pending (``logic``, ``model``).
+
+Repairs after the corner review
+-------------------------------
+
+A review of the first circuit's netlists and waveforms, with runs at corner crossings inside the
+specification's ranges, found the cases below. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - G1 rested on output conductance at A (0.1 G2 from R1, the rest from the gain stage and
+       the trim pairs at L = 0.35 um), so frequency, the I to Q ratio and the K needed moved with
+       rail voltage, corner and temperature. Q/I was 0.79 at code 0 against 0.93 at code 255, and
+       code 0 ran at 22.3 kHz at fast and 70 C.
+     - high
+     - R1 carries 0.3 G2 by design. The trim pairs moved to L = 1 um and to about 1.6 I_R2 to
+       3.7 I_R2 per side (they had carried 10 I_R2), and every network PMOS well moved from VDDA to
+       vdd, so the PMOS halves keep 0.3 V or more across them at ff and 70 C. The output
+       conductance at A fell from 0.54 G2 to 0.08 G2 to 0.10 G2 (tt and fast, operating point).
+       The caps and a DAC base of 10 units re-centre the frequency plan, and the cap ratios of each
+       range make the two outputs equal.
+     - ``coverage_*`` rows at 0 C and 70 C, which now pass at every corner. The coverage bench still
+       prints gm/I of R2.
+   * - RV2
+     - q_p minus q_n sat 12 mV to 19 mV above zero, so in the low range it never crossed zero.
+     - medium
+     - The trim sinks now carry an eighth of the trim split instead of all of it, which took the
+       offset at code 128 to -6 mV to +8 mV over corners. The rest comes from the compensation
+       inverters, whose input sits about 28 mV above the trip point, and from the sink mirrors.
+       Not fixed further yet: the offset over mismatch reaches 37 mV.
+     - ``dc_offset_i`` and ``dc_offset_q`` (midband bench, every corner, at most 4 mV), listed as
+       pending while unmet.
+   * - RV3
+     - The trim sat at its floor at code 255 in the high range, the envelope decayed over 15 to
+       18 cycles, and enable kicked the outputs to 2.4 to 3.6 times their final amplitude.
+     - high
+     - K0 is set per range (a high-range gain segment of 0.38 switched in by the range pin), the
+       integrator steering current is four times the trim current, the proportional path is three
+       times stronger and the integrator capacitors are 1 pF and 10 pF.
+     - ``trim_centred`` (integrator split within the middle 80 %), ``amplitude_loop`` and
+       ``startup_cycles`` with the 90 % to 110 % band.
+   * - RV4
+     - The straight gain stage gave no figure at all, because the tone measurement raised an error
+       on a valid but flat record.
+     - medium
+     - A flat record is measured: its peak-to-peak amplitude is given and the figures that do not
+       exist (frequency, THD, phase, cycle count) are left out. The fault now fails
+       ``midband_amplitude_i`` with a measured amplitude near zero.
+     - The ``gain_stage_straight`` fault; known-answer tests of a flat and of a dying record.
+   * - RV5
+     - The common-mode loop through the compensation and the gain stage was never shown, and
+       every bench started from a solved operating point, which hid a slow start of the bias and
+       the rail.
+     - high
+     - The common-mode loop gain is measured at both code ends in the high range. The bias and rail
+       gates have sensed start-up pulls, the rail's kick device is gone, and en may rise 100 us
+       after the supply ramp starts.
+     - ``comp_loop_gain``, ``powerup_settling`` and ``powerup_cycles``.
+   * - RV6
+     - The tone measurement had no settling guard: with 70 cycles its window caught start-up and
+       gave -54.4 dB against -49.25 dB settled.
+     - medium
+     - The tone measurement fails when the cycle amplitudes of its window spread more than 5 % of
+       their mean.
+     - Known-answer tests of a decaying sine and of the band edge.

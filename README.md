@@ -7,7 +7,7 @@ supply at 0 C to 70 C.
 
 The oscillator is a current-mode Wien network whose resistors are diode-connected CMOS inverters on a
 replica-biased rail, so every conductance of the network follows one bias current. An 8-bit bias DAC
-(a base of 11 units plus the code) sets that current, and range selection adds MIM capacitors by a
+(a base of 10 units plus the code) sets that current, and range selection adds MIM capacitors by a
 factor of ten. A gm/gm inverter stage supplies a gain near 3, and an amplitude loop trims it from a
 detector that sums the squares of the two outputs.
 
