@@ -50,53 +50,64 @@ each row, part and planted fault that is not met or not built yet, with its reas
 
 ## Results
 
-Figures from one `signoff run signoff/oveq.toml` (verdict SIGNOFF OPEN), on the schematic: every
-block as transistors, with estimated wire and plate loads. No layout is drawn yet, so no figure is
-from an extracted netlist. Each cell gives the range of the figure over the runs of that row (tt, or
-tt, slow and fast with their temperatures and codes). The model and logic rows have no bench yet.
-The reasons for every unmet row are in `signoff/pending`.
+Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF OPEN). Every figure
+is from the schematic: every block as transistors, with estimated wire and plate loads. The Wien core
+is not drawn yet, so no figure comes from an extracted netlist. Each cell gives the range of the
+figure over the runs of that row (tt, or tt, slow and fast with their temperatures and codes). The
+model and logic rows have no bench yet. The reasons for every unmet row are in `signoff/pending`.
 
-| Row | Limit | tt | All corners | Status |
-| --- | --- | --- | --- | --- |
-| function_tt | at most -28 dB | -52.95 to -49.25 | -52.95 to -49.25 | met |
-| function | at most -28 dB | -52.95 to -49.25 | -58.09 to -47.35 | met |
-| startup_cycles | at most 40 cycles | 1 to 13 | 1 to 16 | met |
-| amplitude_i | 30 to 50 mV | 32.11 to 58.68 | 32.11 to 64.4 | not met |
-| amplitude_q | 30 to 50 mV | 25.41 to 47.38 | 19.81 to 52.85 | not met |
-| amplitude_loop | at most 2 % | 0.6381 to 2.286 | 0.1098 to 3.783 | not met |
-| coverage_low_code0 | at most 18 kHz | 15.89 to 16.1 | 12.8 to 22.33 | not met |
-| coverage_low_code255 | at least 220 kHz | 264.4 to 283.2 | 223.4 to 339.9 | met |
-| coverage_high_code0 | at most 180 kHz | 162.8 to 173.1 | 136.1 to 208.6 | not met |
-| coverage_high_code255 | at least 2200 kHz | 2864 to 3219 | 2502 to 3718 | met |
-| thd_20k | at most -28 dB | -50.55 | -63.47 to -50.55 | met |
-| thd_20k_freq | 19 to 21 kHz | 19.53 | 19.53 to 22.34 | not met |
-| thd_2m | at most -28 dB | -48.76 | -53.34 to -46.83 | met |
-| thd_2m_freq | 1900 to 2100 kHz | 1968 | 1959 to 1986 | met |
-| thd_20k_stretch | at most -35 dB | -50.55 | -63.47 to -50.55 | met (stretch) |
-| thd_2m_stretch | at most -35 dB | -48.76 | -53.34 to -46.83 | met (stretch) |
-| quadrature | 87 to 93 deg | 87.11 to 94.17 | 87.11 to 94.17 | not met |
-| quadrature_freq | 190 to 210 kHz | 193.1 to 203.6 | 193.1 to 203.6 | met |
-| power | at most 0.5 mW | 0.1786 | 0.1786 | met |
-| replica_phase_margin | at least 45 deg | 69.39 to 75.46 | 68.37 to 75.96 | met |
-| search | at most 5 % | | | no bench yet |
-| model_agreement | at most 3 % | | | no bench yet |
-| logic_bench | at most 0 checks | | | no bench yet |
-| logic_reset | at most 0 outputs | | | no bench yet |
-| flow_route | at most 0 violations | | | no bench yet |
-| flow_setup_slack | at least 0 ns | | | no bench yet |
-| flow_hold_slack | at least 0 ns | | | no bench yet |
-| quadrature_amplitude_i | 30 to 50 mV | 13.11 to 55.57 | 13.11 to 55.57 | not met |
-| quadrature_amplitude_q | 30 to 50 mV | 9.667 to 44.18 | 9.667 to 44.18 | not met |
-| slicer_shift | -0.3 to 0.3 % | -0.0003911 to 0.006964 | -0.01035 to 0.02722 | met |
-| slicer_edges | 0 to 0 edges | 0 | 0 | met |
-| slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met |
-| slicer_off | at most 10 nA | 0.05331 | 0.04624 to 0.1045 | met |
+| Row | Limit | tt | All corners | Status | Source |
+| --- | --- | --- | --- | --- | --- |
+| function_tt | at most -28 dB | -61.52 to -52.08 | -61.52 to -52.08 | met | schematic |
+| function | at most -28 dB | -61.52 to -52.08 | -63.77 to -50.06 | met | schematic |
+| startup_cycles | at most 40 cycles | 11 to 16 | 10 to 26 | met | schematic |
+| powerup_cycles | at most 40 cycles | 12 to 13 | 11 to 17 | met | schematic |
+| amplitude_i | 30 to 50 mV | 29.28 to 36.4 | 24.38 to 38.95 | not met | schematic |
+| amplitude_q | 30 to 50 mV | 30.34 to 41.46 | 24.57 to 44.85 | not met | schematic |
+| amplitude_loop | at most 2 % | 0.04 to 0.17 | 0.03 to 0.42 | met | schematic |
+| coverage_low_code0 | at most 18 kHz | 12.97 to 14.74 | 11.29 to 17.02 | met | schematic |
+| coverage_low_code255 | at least 220 kHz | 268.4 to 310.2 | 235.7 to 357.7 | met | schematic |
+| coverage_high_code0 | at most 180 kHz | 128.9 to 149.2 | 111.1 to 174.2 | met | schematic |
+| coverage_high_code255 | at least 2200 kHz | 2649 to 3099 | 2310 to 3599 | met | schematic |
+| thd_20k | at most -28 dB | -64.96 | -66.55 to -57.68 | met | schematic |
+| thd_20k_freq | 19 to 21 kHz | 20.41 | 19.78 to 20.53 | met | schematic |
+| thd_2m | at most -28 dB | -52.04 | -54.72 to -50.03 | met | schematic |
+| thd_2m_freq | 1900 to 2100 kHz | 1991 | 1991 to 1995 | met | schematic |
+| thd_20k_stretch | at most -35 dB | -64.96 | -66.55 to -57.68 | met (stretch) | schematic |
+| thd_2m_stretch | at most -35 dB | -52.04 | -54.72 to -50.03 | met (stretch) | schematic |
+| quadrature | 87 to 93 deg | one of 40 samples gives no figure | | not met | schematic |
+| quadrature_freq | 190 to 210 kHz | as quadrature | | not met | schematic |
+| power | at most 0.5 mW | 0.2008 | 0.2008 | met | schematic |
+| replica_phase_margin | at least 45 deg | 71.99 to 77.09 | 71.1 to 77.55 | met | schematic |
+| search | at most 5 % | | | no bench yet | |
+| model_agreement | at most 3 % | | | no bench yet | |
+| logic_bench | at most 0 checks | | | no bench yet | |
+| logic_reset | at most 0 outputs | | | no bench yet | |
+| flow_route | at most 0 violations | | | no bench yet | |
+| flow_setup_slack | at least 0 ns | | | no bench yet | |
+| flow_hold_slack | at least 0 ns | | | no bench yet | |
+| powerup_settling | at most 70 us | 17.35 to 30.42 | 17.35 to 42.51 | met | schematic |
+| trim_centred | -80 to 80 % | 5.5 to 28.04 | 0.35 to 42.4 | met | schematic |
+| comp_loop_gain | at most -1 dB | -3.23 to -2.88 | -4.42 to -2.43 | met | schematic |
+| midband_amplitude_i | 30 to 50 mV | 33.63 to 35.02 | 30.95 to 37.68 | met | schematic |
+| midband_amplitude_q | 30 to 50 mV | 36.55 to 39.24 | 33.37 to 42.64 | met | schematic |
+| dc_offset_i | -4 to 4 mV | 0.00 | 0.00 | met | schematic |
+| dc_offset_q | -4 to 4 mV | -3.94 to 1.70 | -5.92 to 3.60 | not met | schematic |
+| quadrature_amplitude_i | 30 to 50 mV | as quadrature | | not met | schematic |
+| quadrature_amplitude_q | 30 to 50 mV | as quadrature | | not met | schematic |
+| slicer_shift | -0.3 to 0.3 % | 0.0004 to 0.067 | 0.0004 to 0.086 | met | schematic |
+| slicer_edges | 0 to 0 edges | 0 | 0 | met | schematic |
+| slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | schematic |
+| slicer_off | at most 10 nA | 0.05331 | 0.04624 to 0.1045 | met | schematic |
 
-Rows below the flow rows are this project's own. The tt column of the quadrature rows covers the 20
-mismatch samples in each range. Start-up reaches its final amplitude from above: the hold offset at
-enable gives about the full amplitude at once, and the outputs then settle down onto the set point.
+Rows from powerup_settling down are this project's own. The power-up time is 100 us from the start
+of a 10 us supply ramp: the slowest bias output settles to 1 % within 42.5 us at every corner
+(powerup_settling, same run). The DC offset of the in-phase output at code 128 is below 0.002 mV
+and that of the quadrature output lies between -5.9 mV and +3.6 mV over the corners (dc_offset_i and
+dc_offset_q, same run). The tone measurement refuses a window whose cycle amplitudes spread more than
+5 % of their mean, because THD and phase would then read the envelope.
 
-![Outputs at code 128, typical corner, from the midband bench of the same run](doc/midband_outputs.png)
+![Outputs at code 128, typical corner, schematic, from `make run` (the midband bench)](doc/midband_outputs.png)
 
 ## Pins
 
