@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: run test unit signoff pending clean
+.PHONY: run test unit signoff pending crossings clean
 
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
 run:
@@ -22,6 +22,10 @@ unit:
 
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings:
+	benches/crossings.sh
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -318,3 +318,27 @@ so their NMOS halves sink 43 nA more than their PMOS halves take from Y. In the 
 sinks take 1.6 % more than the trim pairs give. Over mismatch the offset reaches 37 mV, because the
 sink mirrors carry several times the R2 current. A servo of the DC of A to that of Y is the fix that
 remains, and the offset rows stay pending until then.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench outside CI at six crossings that the sign-off
+corners leave out: ss at 1.7 V and 0 C with nominal passives (ss_cold), ff at 1.7 V and 70 C
+(ff_hot_low), ss at 1.7 V and 70 C with low passives, ff at 1.9 V and 0 C with high passives, sf at
+1.7 V and 70 C and fs at 1.9 V and 0 C. It copies the configuration and its limits to
+``build/crossings`` and adds the corners there. The benches are midband, coverage, replica,
+powerup_bias and slicer, and every crossing runs the slicer's mismatch samples as well. The run of
+this design (schematic, 6 minutes on 8 cores) gave:
+
+- function: met, -49.7 dB at worst (ss_cold, high range).
+- coverage: met, code 0 at most 15.96 kHz and 156.1 kHz, code 255 at least 246.4 kHz and
+  2524 kHz.
+- replica_phase_margin: met, 70.4 deg at worst; powerup_settling: met, 40.7 us at worst.
+- slicer_edges and slicer_off: met.
+- midband_amplitude_i: missed, 29.1 mVpp at fs_cold in the high range, where the in-phase output
+  falls against the quadrature one (Q/I of 1.22). It is listed with the amplitude rows.
+- dc_offset_q: missed, -5.9 mV to +4.8 mV, as at the sign-off corners.
+- slicer_edges_mismatch: missed at ss_cold only, 22 of 80 samples with too few edges (17 of them at
+  one third of the amplitude). Sign-off runs the slicer's mismatch samples at tt alone, so this case
+  is not covered there. The slicer's self-biased inverters are slowest at ss and 0 C, and a few
+  samples do not trip at 7 mV. It is listed as open, not mended yet.
