@@ -38,13 +38,14 @@ xm_lsnp low_np rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as
 * trim current sources, a quarter of the loop's split into each pair tail
 xm_tad trim_add trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units against one, so each side gets an eighth
 xm_tas add_top trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tam trim_dc trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tam tam_d trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_tsd trim_sub trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm_tss sub_top trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_tsm trim_dc trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tsm tam_d trim_sub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_trd trim_dc trim_dc tam_d vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four trim pair devices at their current density, so xm_tam sees the drain voltage of xm_tas
 xm_tdc trim_dc trim_dc vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_tkp ap trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes out the dc of both pairs, an eighth of the loop's split on each side
-xm_tkn an trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_tkp ap trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.9 ps=16.9 $ an eighth of the split on each side, 2 % wider for the lower drain voltage at a than at trim_dc
+xm_tkn an trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.9 ps=16.9
 
 * trim pairs, pmos only: an nmos half would need its sources below 0.1 v at ff and 70 c
 xm_app ap yn add_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l = 1 keeps their output conductance at a small, about 1.6 i_r2 per side spans k by 0.8
@@ -58,9 +59,9 @@ xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd
 xm_csp comp_top rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_csn comp_bot range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ gc = 2 x 0.033 g2, set by the quadrature bench near 200 khz
-xm_cpp yp qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm_cpp yp qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ wider than the nmos, because the sense outputs settle about 28 mv above the network trip point
 xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm_cnp yn qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm_cnp yn qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * high-range capacitors
 xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.18 pf, with the node capacitance at a the two outputs come out equal
