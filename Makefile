@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: run test unit signoff pending crossings clean
+.PHONY: run test unit signoff pending crossings loop-step clean
 
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
 run:
@@ -26,6 +26,10 @@ signoff:
 # each block's shortest bench at the corner crossings, outside CI
 crossings:
 	benches/crossings.sh
+
+# amplitude loop response to a 10 % step of iref, plotted to doc/iref_step.png, outside CI
+loop-step:
+	benches/loop_step.sh
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

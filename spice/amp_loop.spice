@@ -14,7 +14,7 @@ xm_ssub trim_sub err tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 * pair reference and reset level, 29 mv apart by a 2.2 width ratio
 xm_mt imid imid mid_low vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_mb mid_low mid_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_rt irst irst rst_low vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xm_rt irst irst rst_low vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_rb rst_low rst_low vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc_mid imid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ quiet pair reference
 
