@@ -1,8 +1,9 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: run test unit standin signoff pending clean
+.PHONY: run test unit standin signoff pending layout layout-png gm-over-i clean
 
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
 run:
@@ -25,7 +26,18 @@ unit:
 standin:
 	tests/fault_standin.sh
 
-signoff:
+# drawn wien core, written to build/layout/wien_core.gds
+layout:
+	$(LAYOUT_PYTHON) layout/wien_core.py
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/wien_core_png.py build/layout/wien_core.gds doc/wien_core_layout.png
+
+# gm / i of the r2 devices on the schematic, at code 0 and 255, each corner and temperature
+gm-over-i:
+	@for corner in tt slow fast; do signoff sim signoff/oveq.toml gm_over_i --schematic --corner $$corner --at code=0,255 --at temp=0,70 || exit 1; done
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -8,14 +8,6 @@ OVEQ coverage: frequency at the code range ends
 .include drive.spice
 .control
 save i_p i_n q_p
-
-* gm / i of the r2 devices at the operating point, 1 / (n ut) in weak inversion
-op
-let r2n_gm_over_i = @m.xdut.xcore.xm_r2pn.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xcore.xm_r2pn.msky130_fd_pr__nfet_01v8[id]
-let r2p_gm_over_i = @m.xdut.xcore.xm_r2pp.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.xdut.xcore.xm_r2pp.msky130_fd_pr__pfet_01v8_lvt[id])
-echo "r2n_gm_over_i = $&r2n_gm_over_i"
-echo "r2p_gm_over_i = $&r2p_gm_over_i"
-
 tran $&tmax $&tstop 0 $&tmax
 let vi = v(i_p)-v(i_n)
 let vq = v(q_p)-v(i_p)

@@ -55,10 +55,8 @@ xm_cnp yn qsp comp_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.522 as=0.
 * high-range capacitors
 xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9 $ 2.3 pf, node capacitance at a brings c1 to 1.6 c2
 xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=33.9 l=33.9
-xc_c2p ap yp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pf, bottom plate on a keeps y light
-xc_c2n an yn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-cp_c2p ap vss 110f $ estimate, c2 bottom plate
-cp_c2n an vss 110f $ estimate, c2 bottom plate
+xc_c2p yp ap sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2.0 pf, bottom plate on a keeps y light
+xc_c2n yn an sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * low-range switches, on both plates so the idle bank hangs nothing on a or y
 xm_s1p ap rangeb c1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 ohm against 40 kohm of c1 at 200 khz
@@ -79,10 +77,4 @@ xm_hns an vss hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * dummy output loads
 xc_dyn yn vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ second mixer load on y+ (i_p and q_n)
 xc_dan an vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ matches the q_p load on a+
-
-* wire load estimates
-cw_ap ap vss 20f
-cw_an an vss 20f
-cw_yp yp vss 20f
-cw_yn yn vss 20f
 .ends wien_core
