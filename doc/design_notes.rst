@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Failures met while building the first transistor-level cut, each with its cause and the change that
-fixed it. Figures here come from the schematic (no layout exists yet), from ``signoff sim`` runs at
-the typical corner unless stated, or from the full ``signoff run`` where that is said.
+Failures met while building the first transistor-level cut and the first drawn Wien core, each with
+its cause and the change that fixed it. Figures come from the schematic unless they are marked as
+extracted, from ``signoff sim`` runs at the typical corner unless stated, or from the full
+``signoff run`` where that is said.
 
 Squarer gates drifted for milliseconds after enable
 ----------------------------------------------------
@@ -129,3 +130,42 @@ range and off in the high range. High range (code 2 to 6): 78.6 deg with the com
 deg with Gc = 0.075 G2 and 88.75 deg with Gc = 0.15 G2, which is kept (midband at code 128 then reads
 90.2 deg). Low range (code 140 to 174): 88.4 deg with the compensation off as designed, and 96.6 deg
 with Gc = 0.075 G2 switched on, so it stays off there.
+
+Narrow fingers changed the extracted network
+--------------------------------------------
+
+The first drawn core split R1 into 0.6 um fingers and R2 into 6 um fingers, four per device, and the
+gain stage into 7.2 um fingers. With that core extracted, the midband bench at tt
+(``signoff sim signoff/wien_core.toml midband``) gave 159.1 kHz, 42.5 mVpp and -42.7 dB in the low
+range, against 153.6 kHz, 35.0 mVpp and -53.0 dB for the schematic without its wire estimates. The
+kit's models give a finger another current per width than the single wide device of the schematic.
+At the same gate voltage a 0.6 um lvt PMOS at L = 1 um carries 1.75 times the current per width of
+a 2.4 um one, and the models change bin at 7 um, so a 6 um finger of the R2 PMOS carries 8 % more
+per width than the 24 um device. The conductance of R1 rose by about 70 % and the gain ratio of the
+PMOS halves fell by 9 %. Fingers are now as wide as a common-centroid pair allows: 1.2 um for R1, 12 um for R2 and the
+trim pairs, 14.4 um for the gain stage, and one 8 um finger per device for the trim sources and
+sinks. The low range at tt then ran at 154.9 kHz, 34.7 mVpp and -53.5 dB (extracted).
+
+Two differences remain. The PMOS half of R1 still carries about 1.6 times the current per width of
+the schematic's 2.4 um device, because no common-centroid split of that device keeps its width. The
+fingers of the gain stage, the trim pairs and the trim sources and sinks together lower code 255 of
+the low range, so ``coverage_low_code255`` at slow and 70 C reads 220.9 kHz with the extracted core
+(``signoff sim signoff/oveq.toml coverage --corner slow``) against 223.4 kHz on the schematic, with
+the limit at 220 kHz. A schematic that names the fingers as the layout draws them would show both.
+
+MIM top plates as met4 sheets
+-----------------------------
+
+With a met4 sheet over each MIM, the extraction put 96 fF between Y and A of each half and 152 fF
+from A to vss beside the MIM devices, and the high range at tt ran at 1596 kHz (extracted). Magic counts the
+met4 over the met3 bottom plate across the whole capm, which in the real structure lies between the
+two and is part of the top plate. The top plates are now met4 ladders, rungs 8 um apart over
+columns of via3, and the same extraction gives 45 fF from Y to A and 100 fF from A to vss.
+
+First node of a MIM is its top plate
+------------------------------------
+
+LVS takes the first node of a ``sky130_fd_pr__cap_mim_m3_1`` instance as its capm top plate (met4
+side) and the second as the met3 bottom plate. The C2 lines named A first, which would have put the
+bottom plate and its capacitance to the substrate on Y. They now name Y first. In simulation the
+order only moves the model's small series resistance from one side of the capacitor to the other.

@@ -1,5 +1,4 @@
 import os
-import sys
 
 import klayout.db as db
 
@@ -7,6 +6,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "wien_core.gds")
 
 # devices of spice/wien_core.spice, sizes in um
+# keep fingers near the width of the schematic's device: below about 7 um the models give a finger
+# another current per width, which moves the gain ratio, G1 and the frequency of the extracted core
 DEVICES = """
 name  type      w     l     fingers  drain     gate      source    bulk
 rbn   nfet      0.42  0.15  1        rangeb    range     vss       vss
@@ -109,11 +110,11 @@ PORTS = ("vdd vdda vss ap an yp yn range en trim_add trim_sub ihold qsp qsn "
          "c1p c1n c2ap c2an c2yp c2yn").split()
 
 # drawing rules, um
-CONTACT = 0.6        # diffusion between gates
+CONTACT = 0.6  # diffusion between gates
 ISLAND_GAP = 1.2
 TAP_GAP = 0.6
 TAP_WIDTH = 0.5
-FIELD_GAP = 0.3     # field poly dummy to diffusion
+FIELD_GAP = 0.3  # field poly dummy to diffusion
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 STUB_WIDTH = 0.29

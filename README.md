@@ -42,8 +42,9 @@ The first command runs the whole circuit at the typical corner at code 128 in ea
 frequency, amplitudes, phase and THD, and writes the outputs to `build/midband_outputs.png`. The second
 runs the known-answer tests of the measurement code, builds the layout of the Wien core, then runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the wall time.
-`.ci/run` runs the same test command. `make layout` alone writes `build/layout/wien_core.gds`, and
-`make layout-png` renders it to `doc/wien_core_layout.png`.
+`.ci/run` runs the same test command. `make layout` alone writes `build/layout/wien_core.gds`,
+`make layout-png` renders it to `doc/wien_core_layout.png`, and `make gm-over-i` prints gm/I of the
+R2 devices on the schematic.
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the
 SKY130 kit under `$PDK_ROOT`. The last line of a `signoff run` is the verdict. Only `SIGNOFF PASS` is
@@ -105,12 +106,15 @@ enable gives about the full amplitude at once, and the outputs then settle down 
 `layout/wien_core.py` draws the Wien core with `klayout.db`. Every device of the subcircuit
 `wien_core` stands once in a table at the top of the script, with its type, width, length, finger
 count and nets, and a list of rows below it places the fingers. The transistors form one column of
-rows, mirrored about its centre line, with the MIM capacitors of each half beside it. The R1, R2 and
-trim pairs are common-centroid in one row each, and the gain stage in one NMOS row and two PMOS rows.
-Every such row ends in dummy gates, or in dummy poly lines where the outer diffusion is A or Y.
-Drain and source tracks (met2) run above each row and gate tracks below it, and vertical trunks join
-the rows, on met3 except for Y+ and Y-, which run on met4. The C2 bottom plates (met3) are on A, and
-the top plates of all MIMs are met4 ladders rather than sheets.
+rows, mirrored about its centre line, with the MIM capacitors of each half beside it. R1, R2 and the
+trim pairs are common-centroid (ABBA) along their rows, and the gain stage (ABBAAB BAABBA) has its
+two halves on either side of a tap. Rows end in dummy gates, or in dummy poly lines where the outer
+diffusion would be A or Y. The finger widths stay close to the schematic's single devices (12 um for
+R2 and the trim pairs, 14.4 um for the gain stage, 8 um for the trim sources and sinks), because
+the kit's models give narrower fingers another current per width. Drain and source tracks (met2) run
+above each row and gate tracks below it, and vertical trunks join the rows, on met3 except for Y+
+and Y-, which run on met4. The C2 bottom plates (met3) are on A, and the top plates of all MIMs are
+met4 ladders rather than sheets.
 
 `signoff/wien_core.toml` signs the core off on its own, and `signoff/oveq.toml` simulates the same
 extracted core in all of its benches. The last `signoff run signoff/wien_core.toml` ended in
@@ -120,10 +124,10 @@ SIGNOFF PASS:
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic |
 | lvs | 53 devices and 20 ports match |
-| pex | 972 fF of wiring capacitance |
-| function_extracted | -57.9 dB to -49.7 dB over tt, slow and fast in both ranges (limit -28 dB) |
+| pex | 1028 fF of wiring capacitance |
+| function_extracted | -55.0 dB to -48.7 dB over tt, slow and fast in both ranges (limit -28 dB) |
 | fault c2_plates_swapped | caught by lvs |
-| size | 101.4 um by 176.7 um, 17,916 um2 |
+| size | 103.3 um by 192.5 um, 19,884 um2 |
 
 The midband bench of that run (extracted core, every other block as schematic) is compared below
 with `signoff sim signoff/wien_core.toml midband --schematic` on the schematic as it stood before
@@ -132,26 +136,26 @@ the layout, with its estimated wire and plate loads.
 | Corner | Range | Netlist | f (kHz) | THD (dB) | I (mVpp) | Q (mVpp) | Phase (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | low | schematic | 153.1 | -52.9 | 34.9 | 31.2 | 88.5 |
-| tt | low | extracted | 154.3 | -50.4 | 33.6 | 29.5 | 88.3 |
+| tt | low | extracted | 154.9 | -53.5 | 34.7 | 30.3 | 88.3 |
 | tt | high | schematic | 1701 | -49.3 | 52.2 | 41.1 | 90.2 |
-| tt | high | extracted | 1643 | -51.0 | 47.4 | 37.6 | 89.1 |
+| tt | high | extracted | 1648 | -50.6 | 49.1 | 38.8 | 89.1 |
 | slow | low | schematic | 131.2 | -55.5 | 37.6 | 36.6 | 88.6 |
-| slow | low | extracted | 130.0 | -57.9 | 36.3 | 35.1 | 88.5 |
+| slow | low | extracted | 130.9 | -49.9 | 39.4 | 37.8 | 88.5 |
 | slow | high | schematic | 1541 | -47.4 | 58.0 | 46.7 | 91.9 |
-| slow | high | extracted | 1466 | -49.7 | 51.7 | 42.2 | 91.1 |
+| slow | high | extracted | 1475 | -48.7 | 56.0 | 45.4 | 91.0 |
 | fast | low | schematic | 183.6 | -58.1 | 34.6 | 26.9 | 88.0 |
-| fast | low | extracted | 187.8 | -54.5 | 33.7 | 25.6 | 87.8 |
+| fast | low | extracted | 188.4 | -54.9 | 33.8 | 25.5 | 87.8 |
 | fast | high | schematic | 1874 | -54.3 | 42.1 | 31.9 | 86.6 |
-| fast | high | extracted | 1833 | -54.9 | 40.7 | 31.0 | 85.1 |
+| fast | high | extracted | 1837 | -55.0 | 40.6 | 30.8 | 85.2 |
 
 Wiring capacitance of the network nodes in the extraction of the same run, in fF:
 
 | Node | vss | vdda | other half, same node | same half, other node | other half, other node |
 | --- | --- | --- | --- | --- | --- |
-| A+ | 99.6 | 21.7 | 4.2 | 45.3 | 9.5 |
-| A- | 100.3 | 22.2 | 4.2 | 46.0 | 9.7 |
-| Y+ | 29.9 | 15.5 | 12.5 | 45.3 | 9.7 |
-| Y- | 28.7 | 18.3 | 12.5 | 46.0 | 9.5 |
+| A+ | 99.7 | 22.0 | 4.1 | 45.2 | 8.4 |
+| A- | 100.4 | 22.6 | 4.1 | 45.8 | 9.3 |
+| Y+ | 29.6 | 16.1 | 7.8 | 45.2 | 9.3 |
+| Y- | 29.6 | 18.1 | 7.8 | 45.8 | 8.4 |
 
 The capacitance from A to vss includes the C2 bottom plate, and the capacitance between A and Y of
 one half lies across C2.
