@@ -43,9 +43,9 @@ Findings of the first review
      - R2 at 68 squares of NMOS and 24 squares of PMOS, base current of 11 units.
      - ``coverage_*_code255`` rows. ``make gm-over-i`` prints gm/I of both R2 devices at the
        operating point (``r2n_gm_over_i``, ``r2p_gm_over_i``) on the schematic at code 0 and 255
-       at each corner and temperature. At code 255 the NMOS keeps 0.91 to 0.93 of its code 0 value and the PMOS 0.79,
-       so the PMOS is outside the plan's 8 % and the low-range code 255 row is met with little
-       margin (223 kHz at slow and 70 C).
+       at each corner and temperature. At code 255 the NMOS keeps 0.91 to 0.93 of its code 0
+       value and the PMOS 0.79, so the PMOS is outside the plan's 8 % and the low-range code 255
+       row is met with little margin (223 kHz at slow and 70 C).
    * - DR4
      - 20 mismatch samples: a trim of K from 2.85 to 3.3 leaves samples that do not start or run
        away.
