@@ -160,6 +160,12 @@ Wiring capacitance of the network nodes in the extraction of the same run, in fF
 The capacitance from A to vss includes the C2 bottom plate, and the capacitance between A and Y of
 one half lies across C2.
 
+With the extracted core, `signoff run signoff/oveq.toml --only spec` ended in SIGNOFF OPEN with the
+same rows unmet as the schematic run above. Two rows moved. `coverage_low_code255` reads 220.9 kHz
+at slow and 70 C (limit 220 kHz, 223.4 kHz on the schematic), and `quadrature` has 8 of 40 mismatch
+samples outside 87 to 93 deg (worst 84.8 deg, high range) against 1 of 40, because the extracted
+capacitance at Y is larger than the estimate that the compensation was sized for.
+
 ![Layout of the Wien core](doc/wien_core_layout.png)
 
 ## Pins
