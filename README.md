@@ -163,8 +163,10 @@ one half lies across C2.
 With the extracted core, `signoff run signoff/oveq.toml --only spec` ended in SIGNOFF OPEN with the
 same rows unmet as the schematic run above. Two rows moved. `coverage_low_code255` reads 220.9 kHz
 at slow and 70 C (limit 220 kHz, 223.4 kHz on the schematic), and `quadrature` has 8 of 40 mismatch
-samples outside 87 to 93 deg (worst 84.8 deg, high range) against 1 of 40, because the extracted
-capacitance at Y is larger than the estimate that the compensation was sized for.
+samples outside 87 to 93 deg (worst 84.8 deg, high range) against 1 of 40. The midband phase of the
+high range at tt is 89.1 deg against 90.2 deg on the schematic, and the extracted wiring capacitance
+at Y (about 46 fF to the supplies and 8 fF between the halves) is above the 20 fF that the schematic
+estimated.
 
 ![Layout of the Wien core](doc/wien_core_layout.png)
 
