@@ -382,3 +382,24 @@ LVS takes the first node of a ``sky130_fd_pr__cap_mim_m3_1`` instance as its cap
 side) and the second as the met3 bottom plate. The C2 lines named A first, which would have put the
 bottom plate and its capacitance to the substrate on Y. They now name Y first. In simulation the
 order only moves the model's small series resistance from one side of the capacitor to the other.
+
+Start-up overshoot
+------------------
+
+With the integrator reset 29 mV above its pair reference, about 0.07 of K above the centre of its
+span, and the proportional path adding about as much at zero amplitude, the outputs overshot their
+final amplitude by 1.5 to 2.4 times after enable (startup bench, every corner, schematic). The reset
+level is now the pair reference itself, and the hold current is twice ihold, so the network rings out
+at 0.6 to 0.8 of its final amplitude. The overshoot is then at most 20 %, and both outputs are inside
+90 % to 110 % of their final amplitude within 2 to 32 cycles (the slowest is code 255 in the high
+range at the fast corner, where the integrator must add 0.13 of K after enable).
+
+Circuit fault under the extracted core
+--------------------------------------
+
+The planted circuit fault had been the gain stage wired straight, a patch of the core's schematic.
+Once ``signoff/oveq.toml`` gave the core its layout, every bench simulated the extraction of the
+drawn core, which the patch does not change, so the fault was no longer caught. The fault now sits in
+a block that stays schematic: the gate of the rail DAC's output cascode tied to vdd. The network then
+gets no current, and ``midband_amplitude_i`` reads 84 mVpp to 636 mVpp of slow drift instead of a
+sine (``signoff sim`` on a patched copy, every corner), which the row fails.

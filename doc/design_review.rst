@@ -172,7 +172,10 @@ specification's ranges, found the cases below. Figures are from the schematic.
      - high
      - K0 is set per range (a high-range gain segment of 0.38 switched in by the range pin), the
        integrator steering current is four times the trim current, the proportional path is three
-       times stronger and the integrator capacitors are 1 pF and 10 pF.
+       times stronger and the integrator capacitors are 1 pF and 10 pF. The integrator is reset to
+       the centre of its span and the hold current is doubled, so the outputs ring out at 0.6 to 0.8
+       of their final amplitude and overshoot it by 20 % at most. ``make loop-step`` records the
+       response to a 10 % step of IREF at each range end and corner (``doc/iref_step.png``).
      - ``trim_centred`` (integrator split within the middle 80 %), ``amplitude_loop`` and
        ``startup_cycles`` with the 90 % to 110 % band.
    * - RV4
@@ -180,9 +183,13 @@ specification's ranges, found the cases below. Figures are from the schematic.
        on a valid but flat record.
      - medium
      - A flat record is measured: its peak-to-peak amplitude is given and the figures that do not
-       exist (frequency, THD, phase, cycle count) are left out. The fault now fails
-       ``midband_amplitude_i`` with a measured amplitude near zero.
-     - The ``gain_stage_straight`` fault; known-answer tests of a flat and of a dying record.
+       exist (frequency, THD, phase, cycle count) are left out. The straight gain stage was then
+       caught by ``midband_amplitude_i`` with a measured amplitude near zero. Once every bench
+       simulated the extracted core, a patch of the core's schematic no longer reached the simulated
+       netlist, so the circuit fault moved to a block that stays schematic: the rail DAC's output
+       cascode with its gate on vdd, which leaves the network without current.
+     - The ``dac_cascode_gate`` fault against ``midband_amplitude_i``; known-answer tests of a flat
+       and of a dying record.
    * - RV5
      - The common-mode loop through the compensation and the gain stage was never shown, and
        every bench started from a solved operating point, which hid a slow start of the bias and

@@ -6,34 +6,26 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "wien_core.gds")
 
 # devices of spice/wien_core.spice, sizes in um
-# keep fingers near the width of the schematic's device: below about 7 um the models give a finger
-# another current per width, which moves the gain ratio, G1 and the frequency of the extracted core
+# r1, r2 and the gain stage use one 6 um finger, so their trip points and gain ratio
+# hold; the models give a narrower or wider finger another current per width
 DEVICES = """
 name  type      w     l     fingers  drain     gate      source    bulk
 rbn   nfet      0.42  0.15  1        rangeb    range     vss       vss
 rbp   pfet      0.84  0.15  1        rangeb    range     vdd       vdd
 ebn   nfet      0.42  0.15  1        enb       en        vss       vss
 ebp   pfet      0.84  0.15  1        enb       en        vdd       vdd
-r2pn  nfet      24    0.35  2        yp        yp        vss       vss
-r2pp  pfet_lvt  24    1     2        yp        yp        vdda      vdd
-r2nn  nfet      24    0.35  2        yn        yn        vss       vss
-r2np  pfet_lvt  24    1     2        yn        yn        vdda      vdd
-r1pn  nfet      6.4   0.35  2        ap        ap        vss       vss
-r1pp  pfet_lvt  6.4   1     2        ap        ap        vdda      vdd
-r1nn  nfet      6.4   0.35  2        an        an        vss       vss
-r1np  pfet_lvt  6.4   1     2        an        an        vdda      vdd
-gpn   nfet      66.6  0.35  6        ap        yn        vss       vss
-gpp   pfet_lvt  66.6  1     6        ap        yn        vdda      vdd
-gnn   nfet      66.6  0.35  6        an        yp        vss       vss
-gnp   pfet_lvt  66.6  1     6        an        yp        vdda      vdd
-lpn   nfet      9     0.35  2        ap        yn        low_pn    vss
-lpp   pfet_lvt  9     1     2        ap        yn        low_pp    vdd
-lnn   nfet      9     0.35  2        an        yp        low_nn    vss
-lnp   pfet_lvt  9     1     2        an        yp        low_np    vdd
-lspn  nfet      2     0.15  1        low_pn    range     vss       vss
-lspp  pfet_lvt  4     0.35  1        low_pp    rangeb    vdda      vdd
-lsnn  nfet      2     0.15  1        low_nn    range     vss       vss
-lsnp  pfet_lvt  4     0.35  1        low_np    rangeb    vdda      vdd
+r2pn  nfet      24    0.35  4        yp        yp        vss       vss
+r2pp  pfet_lvt  24    1     4        yp        yp        vdda      vdd
+r2nn  nfet      24    0.35  4        yn        yn        vss       vss
+r2np  pfet_lvt  24    1     4        yn        yn        vdda      vdd
+r1pn  nfet      6     0.35  1        ap        ap        vss       vss
+r1pp  pfet_lvt  6     1     1        ap        ap        vdda      vdd
+r1nn  nfet      6     0.35  1        an        an        vss       vss
+r1np  pfet_lvt  6     1     1        an        an        vdda      vdd
+gpn   nfet      66    0.35  11       ap        yn        vss       vss
+gpp   pfet_lvt  66    1     11       ap        yn        vdda      vdd
+gnn   nfet      66    0.35  11       an        yp        vss       vss
+gnp   pfet_lvt  66    1     11       an        yp        vdda      vdd
 tad   pfet_lvt  32    2     4        trim_add  trim_add  vdd       vdd
 tas   pfet_lvt  8     2     1        add_top   trim_add  vdd       vdd
 tam   pfet_lvt  8     2     1        tam_d     trim_add  vdd       vdd
@@ -71,10 +63,10 @@ hns   nfet      0.42  0.15  1        an        vss       hold_n    vss
 # mim capacitors, top plate (capm and met4) first
 CAPACITORS = """
 name  w     l     top  bottom
-c1p   33    33    ap   vss
-c1n   33    33    an   vss
-c2p   26.9  26.9  yp   ap
-c2n   26.9  26.9  yn   an
+c1p   30.8  30.8  ap   vss
+c1n   30.8  30.8  an   vss
+c2p   28.5  28.5  yp   ap
+c2n   28.5  28.5  yn   an
 dyn   7.07  7.07  yn   vss
 dan   7.07  7.07  an   vss
 """
@@ -89,12 +81,10 @@ ROWS = [
     ("trim_replica", "+ trd trd +"),
     ("trim_pairs", "+ app anp anp app + | + snp spp spp snp +"),
     ("compensation_p", "csp | cpp cnp"),
-    ("network_p", "+ r1np r1pp r1pp r1np + | + r2np r2pp r2pp r2np +"),
-    ("gain_p", "+ gpp gnp gnp gpp gpp gnp + | tap | + gnp gpp gpp gnp gnp gpp +"),
-    ("segment_p", "+ lpp | lnp lnp | lpp + | lspp lsnp"),
-    ("segment_n", "+ lpn | lnn lnn | lpn + | lspn lsnn"),
-    ("gain_n", "+ gpn gnn gnn gpn gpn gnn + | tap | + gnn gpn gpn gnn gnn gpn +"),
-    ("network_n", "+ r1pn r1nn r1nn r1pn + | + r2pn r2nn r2nn r2pn +"),
+    ("network_p", "+ r1np r1pp + | + r2np r2pp r2pp r2np +"),
+    ("gain_p", "+ gpp gnp gnp gpp gpp gnp gnp gpp gpp gnp gnp + | tap | + gnp gpp gpp gnp gnp gpp gpp gnp gnp gpp gpp +"),
+    ("gain_n", "+ gpn gnn gnn gpn gpn gnn gnn gpn gpn gnn gnn + | tap | + gnn gpn gpn gnn gnn gpn gpn gnn gnn gpn gpn +"),
+    ("network_n", "+ r1pn r1nn + | + r2pn r2nn r2nn r2pn +"),
     ("compensation_n", "csn | cpn cnn | hd hpm | hnm"),
     ("switches", "s1p | s2ap | s2yp | s2yn | s2an | s1n"),
     ("hold", "hps | hy | hns | rbn ebn"),

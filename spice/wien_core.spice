@@ -1,4 +1,6 @@
 * wien_core: current-mode wien network of inverter transconductors
+* r1, r2 and the gain stage are built from one 6 um finger, so their trip points agree
+* and the gain is a ratio of unit counts; finger counts (nf) are those that layout/wien_core.py draws
 .subckt wien_core vdd vdda vss ap an yp yn range en trim_add trim_sub ihold qsp qsn c1p c1n c2ap c2an c2yp c2yn
 
 * control inverters
@@ -8,32 +10,22 @@ xm_ebn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xm_ebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * r2, diode-connected at y
-xm_r2pn yp yp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8.4 um2 for phase matching, inversion coefficient near 0.2 at code 255
-xm_r2pp yp yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l = 1 keeps the lvt pmos saturated, 0.1 v across it at ff and 70 c
-xm_r2nn yn yn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_r2np yn yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_r2pn yp yp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8.4 um2 for phase matching, inversion coefficient near 0.2 at code 255
+xm_r2pp yp yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l = 1 keeps the lvt pmos saturated, 0.1 v across it at ff and 70 c
+xm_r2nn yn yn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm_r2np yn yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * r1, diode-connected at a
-xm_r1pn ap ap vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 0.3 g2, output conductance at a brings g1 to 0.4 g2
-xm_r1pp ap ap vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xm_r1nn an an vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.35 ad=1.856 as=1.856 pd=13.38 ps=13.38
-xm_r1np an an vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xm_r1pn ap ap vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one 6 um unit, 0.25 g2; output conductance at a brings g1 near 0.35 g2
+xm_r1pp ap ap vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm_r1nn an an vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm_r1np an an vdda vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * gain stage, cross-coupled so that k g2 vy adds into a
-xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=66.6 l=0.35 ad=19.314 as=19.314 pd=134.58 ps=134.58 $ k0 = 2.78 by width ratio to r2, centred on the low range's need
-xm_gpp ap yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=66.6 l=1 ad=19.314 as=19.314 pd=134.58 ps=134.58
-xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=66.6 l=0.35 ad=19.314 as=19.314 pd=134.58 ps=134.58
-xm_gnp an yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=66.6 l=1 ad=19.314 as=19.314 pd=134.58 ps=134.58
-
-* high-range gain segment, adds 0.38 to k0 for the larger c1/c2 of the high range
-xm_lpn ap yn low_pn vss sky130_fd_pr__nfet_01v8 w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm_lpp ap yn low_pp vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm_lnn an yp low_nn vss sky130_fd_pr__nfet_01v8 w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm_lnp an yp low_np vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xm_lspn low_pn range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tens of kohm, far below the segment's source impedance
-xm_lspp low_pp rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_lsnn low_nn range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_lsnp low_np rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_gpn ap yn vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.35 nf=11 ad=19.14 as=19.14 pd=133.58 ps=133.58 $ k0 = 2.75, 11 units against the 4 of r2
+xm_gpp ap yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=1 nf=11 ad=19.14 as=19.14 pd=133.58 ps=133.58
+xm_gnn an yp vss vss sky130_fd_pr__nfet_01v8 w=66 l=0.35 nf=11 ad=19.14 as=19.14 pd=133.58 ps=133.58
+xm_gnp an yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=66 l=1 nf=11 ad=19.14 as=19.14 pd=133.58 ps=133.58
 
 * trim current sources, a quarter of the loop's split into each pair tail
 xm_tad trim_add trim_add vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four units against one, so each side gets an eighth
@@ -48,10 +40,10 @@ xm_tkp ap trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 p
 xm_tkn an trim_dc vss vss sky130_fd_pr__nfet_01v8 w=8.16 l=2 ad=2.366 as=2.366 pd=16.9 ps=16.9
 
 * trim pairs, pmos only: an nmos half would need its sources below 0.1 v at ff and 70 c
-xm_app ap yn add_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l = 1 keeps their output conductance at a small, about 1.6 i_r2 per side spans k by 0.8
-xm_anp an yp add_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_spp ap yp sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_app ap yn add_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l = 1 keeps their output conductance at a small, about 1.6 i_r2 per side spans k by 0.8
+xm_anp an yp add_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_spp ap yp sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * quadrature compensation, -gc (va - vy) into y, high range only
 * driven from the quadrature sense outputs (qsp = -2 (va+ - vy+)), not from a, because an
@@ -64,18 +56,18 @@ xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.23
 xm_cnp yn qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * high-range capacitors
-xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.18 pf, with the node capacitance at a the two outputs come out equal
-xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-xc_c2p yp ap sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9 $ 1.45 pf, top plate first: the bottom plate on a keeps y light
-xc_c2n yn an sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
+xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8 $ 1.9 pf, with the node capacitance at a the two outputs come out equal
+xc_c1n an vss sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8
+xc_c2p yp ap sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ 1.62 pf, top plate first: the bottom plate on a keeps y light
+xc_c2n yn an sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 
 * low-range switches, on both plates so the idle bank hangs nothing on a or y
-xm_s1p ap rangeb c1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 ohm against 40 kohm of c1 at 200 khz
-xm_s1n an rangeb c1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_s2ap ap rangeb c2ap vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_s2an an rangeb c2an vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_s2yp yp rangeb c2yp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_s2yn yn rangeb c2yn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s1p ap rangeb c1p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 60 ohm against 40 kohm of c1 at 200 khz
+xm_s1n an rangeb c1n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2ap ap rangeb c2ap vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2an an rangeb c2an vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2yp yp rangeb c2yp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_s2yn yn rangeb c2yn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * enable hold, y+ shorted to y- and a fixed current out of a+
 xm_hy yp enb yn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 kohm kills the loop gain while en is low
