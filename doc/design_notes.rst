@@ -281,12 +281,24 @@ The two ranges need different gain
 ----------------------------------
 
 With one K0 for both ranges, the high range either ran away (about 110 mVpp) or did not start,
-while the low range settled. The high range's C1/C2 is set by the drawn high-range caps and the
-node capacitance, and the compensation changes the K needed as well. The cap ratio of each range
-was chosen so that the two outputs come out equal (Q/I of 0.87 in the high range and 1.13 in the low
-range before), and the gain stage was split into a main part (K0 = 2.78) and a segment of 0.38 that
-the range pin switches on in the high range. The settled integrator split is then -2 % to +37 % of
-its span at every corner and code end (startup bench).
+while the low range settled. The K that a range needs is 1 + G1/G2 (1 + Cy/C2) + C1/C2 (1 - Gc/G2),
+and the high range's C1/C2 is set by the drawn high-range caps and the node capacitance, the low
+range's mostly by the bank. A gain segment switched in by the range pin first gave each range its own
+K0. Once the extracted core was simulated, the high range's in-phase output fell to 0.83 of the
+quadrature one, so the high-range C1 and C2 were redrawn (1.9 pF and 1.62 pF) for equal outputs,
+which also brought the K it needs to within 0.1 of the low range's. The segment was then removed,
+and K0 = 2.75 (11 gain units against the 4 of R2) leaves the settled integrator split at -1 % to
++16 % of its span at every corner and code end (startup bench, extracted core).
+
+Narrow fingers set the DC offset of A
+-------------------------------------
+
+With the schematic's finger counts made equal to the layout's, the offset of q at code 128 read
++10 mV to +12 mV at every corner (midband bench, extracted core, and the schematic with the same
+finger counts). R1 was two 3.2 um fingers and R2 two 12 um fingers, and the kit's models give the
+narrow PMOS finger more current per width, so R1's trip point sat about 10 mV above R2's. R1, R2 and
+the gain stage are now built from one 6 um finger (R1 one unit, R2 four, the gain stage eleven), so
+their trip points agree, and the offset is -2.4 mV to +0.1 mV (midband, extracted core).
 
 Proportional path took the trim span
 ------------------------------------

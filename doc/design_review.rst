@@ -154,24 +154,25 @@ specification's ranges, found the cases below. Figures are from the schematic.
        vdd, so the PMOS halves keep 0.3 V or more across them at ff and 70 C. The output
        conductance at A fell from 0.54 G2 to 0.08 G2 to 0.10 G2 (tt and fast, operating point).
        The caps and a DAC base of 10 units re-centre the frequency plan, and the cap ratios of each
-       range make the two outputs equal.
+       range make the two outputs equal. R1, R2 and the gain stage are built from one 6 um finger, so
+       their trip points agree.
      - ``coverage_*`` rows at 0 C and 70 C, which now pass at every corner. The coverage bench still
        prints gm/I of R2.
    * - RV2
      - q_p minus q_n sat 12 mV to 19 mV above zero, so in the low range it never crossed zero.
      - medium
-     - The trim sinks now carry an eighth of the trim split instead of all of it, which took the
-       offset at code 128 to -6 mV to +8 mV over corners. The rest comes from the compensation
-       inverters, whose input sits about 28 mV above the trip point, and from the sink mirrors.
-       Not fixed further yet: the offset over mismatch reaches 37 mV.
-     - ``dc_offset_i`` and ``dc_offset_q`` (midband bench, every corner, at most 4 mV), listed as
-       pending while unmet.
+     - The trim sinks carry an eighth of the trim split instead of all of it, their mirror sees the
+       pair's drain voltage, the compensation PMOS is sized for the level of the sense outputs, and
+       R1 and R2 share one finger width. The offset at code 128 is -2.4 mV to +0.1 mV over corners
+       (extracted core). Over mismatch it still spreads to about 20 mV, because the sinks carry
+       several times the R2 current.
+     - ``dc_offset_i`` and ``dc_offset_q`` (midband bench, every corner, at most 4 mV).
    * - RV3
      - The trim sat at its floor at code 255 in the high range, the envelope decayed over 15 to
        18 cycles, and enable kicked the outputs to 2.4 to 3.6 times their final amplitude.
      - high
-     - K0 is set per range (a high-range gain segment of 0.38 switched in by the range pin), the
-       integrator steering current is four times the trim current, the proportional path is three
+     - K0 = 2.75 is centred on both ranges by the high-range cap ratio, the integrator steering
+       current is four times the trim current, the proportional path is three
        times stronger and the integrator capacitors are 1 pF and 10 pF. The integrator is reset to
        the centre of its span and the hold current is doubled, so the outputs ring out at 0.6 to 0.8
        of their final amplitude and overshoot it by 20 % at most. ``make loop-step`` records the
