@@ -50,10 +50,24 @@ xm_snp an yn sub_top vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.
 * inverter from a into y closes a common-mode loop through the gain stage with gain above one
 xm_csp comp_top rangeb vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_csn comp_bot range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cpn yp qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ gc = 2 x 0.033 g2, set by the quadrature bench near 200 khz
-xm_cpp yp qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ wider than the nmos, because the sense outputs settle about 28 mv above the network trip point
-xm_cnn yn qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm_cnp yn qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+* each comp inverter half is two parallel pairs of series units, the gm of one unit at four times
+* its gate area, because mismatch of gc between the halves moves the quadrature phase
+xm_cpna1 yp qsn cpn_a vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gc set by the quadrature bench near 200 khz
+xm_cpna2 cpn_a qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_cpnb1 yp qsn cpn_b vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_cpnb2 cpn_b qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_cppa1 yp qsn cpp_a vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ wider than the nmos, because the sense outputs settle about 28 mv above the network trip point
+xm_cppa2 cpp_a qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm_cppb1 yp qsn cpp_b vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm_cppb2 cpp_b qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm_cnna1 yn qsp cnn_a vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_cnna2 cnn_a qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_cnnb1 yn qsp cnn_b vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_cnnb2 cnn_b qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_cnpa1 yn qsp cnp_a vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm_cnpa2 cnp_a qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm_cnpb1 yn qsp cnp_b vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm_cnpb2 cnp_b qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * high-range capacitors
 xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8 $ 1.9 pf, with the node capacitance at a the two outputs come out equal
