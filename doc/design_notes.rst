@@ -415,3 +415,15 @@ drawn core, which the patch does not change, so the fault was no longer caught. 
 a block that stays schematic: the gate of the rail DAC's output cascode tied to vdd. The network then
 gets no current, and ``midband_amplitude_i`` reads 84 mVpp to 636 mVpp of slow drift instead of a
 sine (``signoff sim`` on a patched copy, every corner), which the row fails.
+
+Quadrature phase over mismatch
+------------------------------
+
+With the extracted core, the high range's phase near 200 kHz spread from 87.0 deg to 94.1 deg over
+20 mismatch samples (sigma about 1.8 deg, quadrature bench, tt). The compensation inverters were
+single devices of 0.28 um2 (NMOS) and 1.05 um2 (PMOS), so the Gc of the two halves differed by tens of
+percent. Each half is now two parallel pairs of series units, which keeps the unit's trip point and
+gives four times the gate area for the same transconductance. The series units carry less current
+than the single device did, so the unit was widened until the samples centred on 90 deg: 87.2 deg to
+92.6 deg, mean 89.8 deg, sigma 1.3 deg over the 18 samples that gave a figure (two samples of that
+run did not settle, see the amplitude detector).
