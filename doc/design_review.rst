@@ -156,8 +156,11 @@ specification's ranges, found the cases below. Figures are from the schematic.
        The caps and a DAC base of 10 units re-centre the frequency plan, and the cap ratios of each
        range make the two outputs equal. R1, R2 and the gain stage are built from one 6 um finger, so
        their trip points agree.
-     - ``coverage_*`` rows at 0 C and 70 C, which now pass at every corner. The coverage bench still
-       prints gm/I of R2.
+     - ``coverage_*`` rows at 0 C and 70 C, which pass at every corner on the extracted core.
+       ``make gm-over-i`` runs the gm_over_i bench on the schematic (with the drawn finger counts),
+       because the extracted core renumbers its devices. It prints gm/I of R2, the output
+       conductance at A as a share of G1 (22 % to 32 %) and G1/G2 (0.32 to 0.38) at code 0 and 255
+       at each corner.
    * - RV2
      - q_p minus q_n sat 12 mV to 19 mV above zero, so in the low range it never crossed zero.
      - medium
