@@ -117,69 +117,41 @@ dc_offset_q, same run). The tone measurement refuses a window whose cycle amplit
 `layout/wien_core.py` draws the Wien core with `klayout.db`. Every device of the subcircuit
 `wien_core` stands once in a table at the top of the script, with its type, width, length, finger
 count and nets, and a list of rows below it places the fingers. The transistors form one column of
-rows, mirrored about its centre line, with the MIM capacitors of each half beside it. R1, R2 and the
-trim pairs are common-centroid (ABBA) along their rows, and the gain stage (ABBAAB BAABBA) has its
-two halves on either side of a tap. Rows end in dummy gates, or in dummy poly lines where the outer
-diffusion would be A or Y. The finger widths stay close to the schematic's single devices (12 um for
-R2 and the trim pairs, 14.4 um for the gain stage, 8 um for the trim sources and sinks), because
-the kit's models give narrower fingers another current per width. Drain and source tracks (met2) run
-above each row and gate tracks below it, and vertical trunks join the rows, on met3 except for Y+
-and Y-, which run on met4. The C2 bottom plates (met3) are on A, and the top plates of all MIMs are
-met4 ladders rather than sheets.
+rows, mirrored about its centre line, with the MIM capacitors of each half beside it. R2 and the trim
+pairs are common-centroid (ABBA) along their rows, the gain stage (ABBAABBAABB BAABBAABBAA) has its
+two halves on either side of a tap, and the compensation units of the two halves are interleaved.
+R1, R2 and the gain stage are built from one 6 um finger, and the schematic names the same finger
+counts, so the kit's models use the same bins in both. Rows end in dummy gates, or in dummy poly
+lines where the outer diffusion would be A or Y. Drain and source tracks (met2) run above each row
+and gate tracks below it, and vertical trunks join the rows, on met3 except for Y+ and Y-, which run
+on met4. The C2 bottom plates (met3) are on A, and the top plates of all MIMs are met4 ladders
+rather than sheets.
 
 `signoff/wien_core.toml` signs the core off on its own, and `signoff/oveq.toml` simulates the same
-extracted core in all of its benches. The last `signoff run signoff/wien_core.toml` ended in
+extracted core in all of its benches. `signoff run signoff/wien_core.toml` of this design ended in
 SIGNOFF PASS:
 
 | Check | Result |
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic |
-| lvs | 53 devices and 20 ports match |
-| pex | 1028 fF of wiring capacitance |
-| function_extracted | -55.0 dB to -48.7 dB over tt, slow and fast in both ranges (limit -28 dB) |
+| lvs | match with the 66 devices of the schematic |
+| pex | 1330 fF of wiring capacitance |
+| function_extracted | -64.9 dB to -51.0 dB over tt, slow and fast in both ranges (limit -28 dB) |
 | fault c2_plates_swapped | caught by lvs |
-| size | 103.3 um by 192.5 um, 19,884 um2 |
+| size | 113.1 um by 185.8 um, 21,008 um2 |
 
-The midband bench of that run (extracted core, every other block as schematic) is compared below
-with `signoff sim signoff/wien_core.toml midband --schematic` on the schematic as it stood before
-the layout, with its estimated wire and plate loads.
+Its midband bench (extracted core, every other block as schematic):
 
-| Corner | Range | Netlist | f (kHz) | THD (dB) | I (mVpp) | Q (mVpp) | Phase (deg) |
+| Corner | Range | f (kHz) | THD (dB) | I (mVpp) | Q (mVpp) | q offset (mV) | Phase (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | low | schematic | 153.1 | -52.9 | 34.9 | 31.2 | 88.5 |
-| tt | low | extracted | 154.9 | -53.5 | 34.7 | 30.3 | 88.3 |
-| tt | high | schematic | 1701 | -49.3 | 52.2 | 41.1 | 90.2 |
-| tt | high | extracted | 1648 | -50.6 | 49.1 | 38.8 | 89.1 |
-| slow | low | schematic | 131.2 | -55.5 | 37.6 | 36.6 | 88.6 |
-| slow | low | extracted | 130.9 | -49.9 | 39.4 | 37.8 | 88.5 |
-| slow | high | schematic | 1541 | -47.4 | 58.0 | 46.7 | 91.9 |
-| slow | high | extracted | 1475 | -48.7 | 56.0 | 45.4 | 91.0 |
-| fast | low | schematic | 183.6 | -58.1 | 34.6 | 26.9 | 88.0 |
-| fast | low | extracted | 188.4 | -54.9 | 33.8 | 25.5 | 87.8 |
-| fast | high | schematic | 1874 | -54.3 | 42.1 | 31.9 | 86.6 |
-| fast | high | extracted | 1837 | -55.0 | 40.6 | 30.8 | 85.2 |
+| tt | low | 160.1 | -61.0 | 31.8 | 33.6 | -0.47 | 88.5 |
+| tt | high | 1577 | -52.3 | 34.9 | 36.0 | 1.17 | 89.4 |
+| slow | low | 146.6 | -64.9 | 33.0 | 34.8 | -0.37 | 88.5 |
+| slow | high | 1451 | -51.0 | 36.2 | 37.3 | 0.68 | 89.6 |
+| fast | low | 170.4 | -60.5 | 30.5 | 32.1 | 0.08 | 88.3 |
+| fast | high | 1656 | -54.3 | 33.4 | 34.8 | 2.17 | 88.9 |
 
-Wiring capacitance of the network nodes in the extraction of the same run, in fF:
-
-| Node | vss | vdda | other half, same node | same half, other node | other half, other node |
-| --- | --- | --- | --- | --- | --- |
-| A+ | 99.7 | 22.0 | 4.1 | 45.2 | 8.4 |
-| A- | 100.4 | 22.6 | 4.1 | 45.8 | 9.3 |
-| Y+ | 29.6 | 16.1 | 7.8 | 45.2 | 9.3 |
-| Y- | 29.6 | 18.1 | 7.8 | 45.8 | 8.4 |
-
-The capacitance from A to vss includes the C2 bottom plate, and the capacitance between A and Y of
-one half lies across C2.
-
-With the extracted core, `signoff run signoff/oveq.toml --only spec` ended in SIGNOFF OPEN with the
-same rows unmet as the schematic run above. Two rows moved. `coverage_low_code255` reads 220.9 kHz
-at slow and 70 C (limit 220 kHz, 223.4 kHz on the schematic), and `quadrature` has 8 of 40 mismatch
-samples outside 87 to 93 deg (worst 84.8 deg, high range) against 1 of 40. The midband phase of the
-high range at tt is 89.1 deg against 90.2 deg on the schematic, and the extracted wiring capacitance
-at Y (about 46 fF to the supplies and 8 fF between the halves) is above the 20 fF that the schematic
-estimated.
-
-![Layout of the Wien core](doc/wien_core_layout.png)
+![Layout of the Wien core, from `make layout-png`](doc/wien_core_layout.png)
 
 ## Pins
 
