@@ -341,20 +341,25 @@ corners leave out: ss at 1.7 V and 0 C with nominal passives (ss_cold), ff at 1.
 1.7 V and 70 C and fs at 1.9 V and 0 C. It copies the configuration and its limits to
 ``build/crossings`` and adds the corners there. The benches are midband, coverage, replica,
 powerup_bias and slicer, and every crossing runs the slicer's mismatch samples as well. The run of
-this design (schematic, 6 minutes on 8 cores) gave:
+the final design of this change (extracted Wien core, other blocks schematic, 8 minutes on 8 cores)
+gave:
 
-- function: met, -49.7 dB at worst (ss_cold, high range).
-- coverage: met, code 0 at most 15.96 kHz and 156.1 kHz, code 255 at least 246.4 kHz and
-  2524 kHz.
-- replica_phase_margin: met, 70.4 deg at worst; powerup_settling: met, 40.7 us at worst.
+- function: met, -50.2 dB at worst (ss with low passives, high range).
+- coverage: met, code 0 at most 15.52 kHz and 149.9 kHz, code 255 at least 248.4 kHz and
+  2498 kHz.
+- replica_phase_margin: met, 70.5 deg at worst; powerup_settling: met, 39.1 us at worst.
+- dc_offset_i: met. dc_offset_q: 4.01 mV at sf and 70 C in the high range, just outside 4 mV; the
+  other crossings lie between -1.3 mV and +3.9 mV.
+- midband_amplitude_i and midband_amplitude_q: missed, 26.7 mVpp and 28.0 mVpp at ff with high
+  passives in the low range, where the detector's set point is lowest (see the amplitude rows).
 - slicer_edges and slicer_off: met.
-- midband_amplitude_i: missed, 29.1 mVpp at fs_cold in the high range, where the in-phase output
-  falls against the quadrature one (Q/I of 1.22). It is listed with the amplitude rows.
-- dc_offset_q: missed, -5.9 mV to +4.8 mV, as at the sign-off corners.
 - slicer_edges_mismatch: missed at ss_cold only, 22 of 80 samples with too few edges (17 of them at
   one third of the amplitude). Sign-off runs the slicer's mismatch samples at tt alone, so this case
   is not covered there. The slicer's self-biased inverters are slowest at ss and 0 C, and a few
   samples do not trip at 7 mV. It is listed as open, not mended yet.
+
+An earlier run, before the core was drawn, gave the same slicer result and 29.1 mVpp at fs and 0 C
+for the in-phase amplitude at code 128.
 
 Narrow fingers changed the extracted network
 --------------------------------------------
