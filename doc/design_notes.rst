@@ -432,3 +432,14 @@ gives four times the gate area for the same transconductance. The series units c
 than the single device did, so the unit was widened until the samples centred on 90 deg: 87.2 deg to
 92.6 deg, mean 89.8 deg, sigma 1.3 deg over the 18 samples that gave a figure (two samples of that
 run did not settle, see the amplitude detector).
+
+Amplitude loop response to a step of IREF
+-----------------------------------------
+
+``make loop-step`` raises IREF by 10 % after 70 cycles, at code 0 and 255 in each range and at each
+corner, and plots the envelope to ``doc/iref_step.png`` (extracted core, other blocks schematic).
+The step moves the DAC current and the detector's bias together, so the final amplitude moves by
+less than 2 %, while the envelope first jumps by 10 % to 40 % and then settles within 5 to 15 cycles
+with no ringing that lasts.
+
+.. image:: iref_step.png
