@@ -439,7 +439,7 @@ Amplitude loop response to a step of IREF
 ``make loop-step`` raises IREF by 10 % after 70 cycles, at code 0 and 255 in each range and at each
 corner, and plots the envelope to ``doc/iref_step.png`` (extracted core, other blocks schematic).
 The step moves the DAC current and the detector's bias together, so the final amplitude moves by
-less than 2 %, while the envelope first jumps by 10 % to 40 % and then settles within 5 to 15 cycles
+4 % at most (read off the plot), while the envelope first jumps by 10 % to 40 % and then settles within 5 to 15 cycles
 with no ringing that lasts.
 
 .. image:: iref_step.png
