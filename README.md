@@ -53,64 +53,68 @@ each row, part and planted fault that is not met or not built yet, with its reas
 
 ## Results
 
-Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF OPEN). Every figure
-is from the schematic: every block as transistors, with estimated wire and plate loads. The Wien core
-is not drawn yet, so no figure comes from an extracted netlist. Each cell gives the range of the
-figure over the runs of that row (tt, or tt, slow and fast with their temperatures and codes). The
-model and logic rows have no bench yet. The reasons for every unmet row are in `signoff/pending`.
+Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF OPEN). Every bench
+of that configuration simulates the extraction of the drawn Wien core (source "extracted core")
+with every other block as transistors from its schematic; the slicer bench holds the slicer alone,
+on its schematic. Each cell gives the range of the figure over the runs of that row (tt, or tt, slow
+and fast with their temperatures and codes). The model and logic rows have no bench yet. The
+reasons for every unmet row are in `signoff/pending`.
 
 | Row | Limit | tt | All corners | Status | Source |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | at most -28 dB | -61.52 to -52.08 | -61.52 to -52.08 | met | schematic |
-| function | at most -28 dB | -61.52 to -52.08 | -63.77 to -50.06 | met | schematic |
-| startup_cycles | at most 40 cycles | 11 to 16 | 10 to 26 | met | schematic |
-| powerup_cycles | at most 40 cycles | 12 to 13 | 11 to 17 | met | schematic |
-| amplitude_i | 30 to 50 mV | 29.28 to 36.4 | 24.38 to 38.95 | not met | schematic |
-| amplitude_q | 30 to 50 mV | 30.34 to 41.46 | 24.57 to 44.85 | not met | schematic |
-| amplitude_loop | at most 2 % | 0.04 to 0.17 | 0.03 to 0.42 | met | schematic |
-| coverage_low_code0 | at most 18 kHz | 12.97 to 14.74 | 11.29 to 17.02 | met | schematic |
-| coverage_low_code255 | at least 220 kHz | 268.4 to 310.2 | 235.7 to 357.7 | met | schematic |
-| coverage_high_code0 | at most 180 kHz | 128.9 to 149.2 | 111.1 to 174.2 | met | schematic |
-| coverage_high_code255 | at least 2200 kHz | 2649 to 3099 | 2310 to 3599 | met | schematic |
-| thd_20k | at most -28 dB | -64.96 | -66.55 to -57.68 | met | schematic |
-| thd_20k_freq | 19 to 21 kHz | 20.41 | 19.78 to 20.53 | met | schematic |
-| thd_2m | at most -28 dB | -52.04 | -54.72 to -50.03 | met | schematic |
-| thd_2m_freq | 1900 to 2100 kHz | 1991 | 1991 to 1995 | met | schematic |
-| thd_20k_stretch | at most -35 dB | -64.96 | -66.55 to -57.68 | met (stretch) | schematic |
-| thd_2m_stretch | at most -35 dB | -52.04 | -54.72 to -50.03 | met (stretch) | schematic |
-| quadrature | 87 to 93 deg | one of 40 samples gives no figure | | not met | schematic |
-| quadrature_freq | 190 to 210 kHz | as quadrature | | not met | schematic |
-| power | at most 0.5 mW | 0.2008 | 0.2008 | met | schematic |
-| replica_phase_margin | at least 45 deg | 71.99 to 77.09 | 71.1 to 77.55 | met | schematic |
-| search | at most 5 % | | | no bench yet | |
-| model_agreement | at most 3 % | | | no bench yet | |
-| logic_bench | at most 0 checks | | | no bench yet | |
-| logic_reset | at most 0 outputs | | | no bench yet | |
-| flow_route | at most 0 violations | | | no bench yet | |
-| flow_setup_slack | at least 0 ns | | | no bench yet | |
-| flow_hold_slack | at least 0 ns | | | no bench yet | |
-| powerup_settling | at most 70 us | 17.35 to 30.42 | 17.35 to 42.51 | met | schematic |
-| trim_centred | -80 to 80 % | 5.5 to 28.04 | 0.35 to 42.4 | met | schematic |
-| comp_loop_gain | at most -1 dB | -3.23 to -2.88 | -4.42 to -2.43 | met | schematic |
-| midband_amplitude_i | 30 to 50 mV | 33.63 to 35.02 | 30.95 to 37.68 | met | schematic |
-| midband_amplitude_q | 30 to 50 mV | 36.55 to 39.24 | 33.37 to 42.64 | met | schematic |
-| dc_offset_i | -4 to 4 mV | 0.00 | 0.00 | met | schematic |
-| dc_offset_q | -4 to 4 mV | -3.94 to 1.70 | -5.92 to 3.60 | not met | schematic |
-| quadrature_amplitude_i | 30 to 50 mV | as quadrature | | not met | schematic |
-| quadrature_amplitude_q | 30 to 50 mV | as quadrature | | not met | schematic |
-| slicer_shift | -0.3 to 0.3 % | 0.0004 to 0.067 | 0.0004 to 0.086 | met | schematic |
+| function_tt | at most -28 dB | -61.01 to -52.33 | -61.01 to -52.33 | met | extracted core |
+| function | at most -28 dB | -61.01 to -52.33 | -64.87 to -51.00 | met | extracted core |
+| startup_cycles | at most 40 cycles | 2 to 9 | 1 to 12 | met | extracted core |
+| powerup_cycles | at most 40 cycles | 6 to 8 | 4 to 10 | met | extracted core |
+| amplitude_i | 30 to 50 mV | 27.32 to 36.36 | 23.85 to 37.54 | not met | extracted core |
+| amplitude_q | 30 to 50 mV | 27.73 to 38.33 | 23.88 to 39.30 | not met | extracted core |
+| amplitude_loop | at most 2 % | 0.0416 to 0.281 | 0.02 to 0.281 | met | extracted core |
+| coverage_low_code0 | at most 18 kHz | 12.79 to 14.57 | 11.02 to 17.07 | met | extracted core |
+| coverage_low_code255 | at least 220 kHz | 268.4 to 310.5 | 234.3 to 360.6 | met | extracted core |
+| coverage_high_code0 | at most 180 kHz | 125.6 to 143.4 | 109.3 to 166.1 | met | extracted core |
+| coverage_high_code255 | at least 2200 kHz | 2624 to 3044 | 2309 to 3500 | met | extracted core |
+| thd_20k | at most -28 dB | -57.56 | -60.16 to -57.56 | met | extracted core |
+| thd_20k_freq | 19 to 21 kHz | 20.23 | 19.45 to 20.52 | met | extracted core |
+| thd_2m | at most -28 dB | -52.37 | -54.32 to -50.97 | met | extracted core |
+| thd_2m_freq | 1900 to 2100 kHz | 2003 | 1998 to 2003 | met | extracted core |
+| thd_20k_stretch | at most -35 dB | -57.56 | -60.16 to -57.56 | met (stretch) | extracted core |
+| thd_2m_stretch | at most -35 dB | -52.37 | -54.32 to -50.97 | met (stretch) | extracted core |
+| quadrature | 87 to 93 deg |  |  | no figure | extracted core |
+| quadrature_freq | 190 to 210 kHz |  |  | no figure | extracted core |
+| power | at most 0.5 mW | 0.204 | 0.204 | met | extracted core |
+| replica_phase_margin | at least 45 deg | 72.08 to 77.25 | 71.04 to 77.74 | met | extracted core |
+| search | at most 5 % |  |  | no bench yet |  |
+| model_agreement | at most 3 % |  |  | no bench yet |  |
+| logic_bench | at most 0 checks |  |  | no bench yet |  |
+| logic_reset | at most 0 outputs |  |  | no bench yet |  |
+| flow_route | at most 0 violations |  |  | no bench yet |  |
+| flow_setup_slack | at least 0 ns |  |  | no bench yet |  |
+| flow_hold_slack | at least 0 ns |  |  | no bench yet |  |
+| quadrature_amplitude_i | 30 to 50 mV |  |  | no figure | extracted core |
+| quadrature_amplitude_q | 30 to 50 mV |  |  | no figure | extracted core |
+| powerup_settling | at most 70 us | 16.41 to 32.66 | 16.41 to 42.00 | met | extracted core |
+| slicer_shift | -0.3 to 0.3 % | 0.00061 to 0.0101 | 0.00061 to 0.0147 | met | extracted core |
 | slicer_edges | 0 to 0 edges | 0 | 0 | met | schematic |
 | slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | schematic |
-| slicer_off | at most 10 nA | 0.05331 | 0.04624 to 0.1045 | met | schematic |
+| slicer_off | at most 10 nA | 0.0533 | 0.0462 to 0.104 | met | schematic |
+| comp_loop_gain | at most -1 dB | -1.69 to -1.61 | -2.27 to -1.15 | met | extracted core |
+| midband_amplitude_i | 30 to 50 mV | 31.85 to 34.86 | 30.47 to 36.18 | met | extracted core |
+| midband_amplitude_q | 30 to 50 mV | 33.62 to 36.03 | 32.07 to 37.28 | met | extracted core |
+| dc_offset_i | -4 to 4 mV | -0.001 to -1.4e-05 | -0.0021 to -1.2e-05 | met | extracted core |
+| dc_offset_q | -4 to 4 mV | -0.475 to 1.17 | -0.475 to 2.17 | met | extracted core |
+| trim_centred | -80 to 80 % | -13.35 to 6.82 | -13.35 to 9.76 | met | extracted core |
 
-Rows from powerup_settling down are this project's own. The power-up time is 100 us from the start
-of a 10 us supply ramp: the slowest bias output settles to 1 % within 42.5 us at every corner
-(powerup_settling, same run). The DC offset of the in-phase output at code 128 is below 0.002 mV
-and that of the quadrature output lies between -5.9 mV and +3.6 mV over the corners (dc_offset_i and
-dc_offset_q, same run). The tone measurement refuses a window whose cycle amplitudes spread more than
-5 % of their mean, because THD and phase would then read the envelope.
+Rows from powerup_settling down are this project's own. In the quadrature rows, 4 of the 40
+mismatch samples give no figure (their oscillation dies after the secant runs, see
+`signoff/pending`); the other 36 lie between 87.2 deg and 92.6 deg, with amplitudes from 16.0 mVpp
+to 42.6 mVpp. The power-up time is 100 us from the start of a 10 us supply ramp: the slowest bias
+output settles to 1 % within 42 us at every corner (powerup_settling). The DC offset of the in-phase
+output at code 128 is below 0.003 mV and that of the quadrature output lies between -0.5 mV and
++2.2 mV over the corners (dc_offset_i and dc_offset_q). The tone measurement refuses a window whose
+cycle amplitudes spread more than 5 % of their mean, because THD and phase would then read the
+envelope.
 
-![Outputs at code 128, typical corner, schematic, from `make run` (the midband bench)](doc/midband_outputs.png)
+![Outputs at code 128, typical corner, from `make run` (the midband bench, extracted core)](doc/midband_outputs.png)
 
 ## Drawn Wien core
 
