@@ -162,7 +162,7 @@ Its midband bench (extracted core, every other block as schematic):
 | Pin | Direction | Function |
 | --- | --- | --- |
 | vdd, vss | supply | 1.7 V to 1.9 V |
-| en | input | low holds the network in a fixed imbalance and resets the amplitude integrator, high releases it. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 42 us at the latest (`signoff sim signoff/oveq.toml powerup_bias --corner X --at range_hi=0,1 --at code=0,255` at tt, slow and fast, schematic) |
+| en | input | low holds the network in a fixed imbalance and resets the amplitude integrator, high releases it. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 42 us at the latest (`signoff sim signoff/oveq.toml powerup_bias --corner X --at range_hi=0,1 --at code=0,255` at tt, slow and fast, extracted core) |
 | range | input | 0 selects 20 kHz to 200 kHz, 1 selects 200 kHz to 2 MHz; change it only while en is low |
 | code7 to code0 | input | bias code, used directly until the search logic exists |
 | ovr | input | 1 keeps the slicer off; 0 runs it while en is high |
