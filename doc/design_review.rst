@@ -32,15 +32,14 @@ Findings of the first review
      - Code 255, high range, slow corner at 70 C: Cy and the load on A pull the high range below
        2.2 MHz.
      - high
-     - High-range C1 and C2 are drawn for the effective network (2.0 pF and 2.3 pF drawn), with the
-       estimated wire and plate loads in the schematic.
-     - ``coverage_high_code255`` on the schematic with its wire loads. The extracted core is not
-       drawn yet.
+     - High-range C1 and C2 are drawn for the effective network (1.9 pF and 1.62 pF drawn), and
+       the drawn core's extraction supplies the node and plate capacitance.
+     - ``coverage_high_code255`` on the extracted core (2309 kHz at least, slow and 70 C).
    * - DR3
      - Code 255 at slow and 70 C with the inverters in moderate inversion: gm/I falls and the low
        range stops near 185 kHz.
      - high
-     - R2 at 68 squares of NMOS and 24 squares of PMOS, base current of 11 units.
+     - R2 at 68 squares of NMOS and 24 squares of PMOS, base current of 11 units (10 units after the corner repairs).
      - ``coverage_*_code255`` rows. ``make gm-over-i`` prints gm/I of both R2 devices at the
        operating point (``r2n_gm_over_i``, ``r2p_gm_over_i``) on the schematic at code 0 and 255
        at each corner and temperature. At code 255 the NMOS keeps 0.91 to 0.93 of its code 0
