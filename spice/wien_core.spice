@@ -11,7 +11,7 @@ xm_ebp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * r2, diode-connected at y
 xm_r2pn yp yp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8.4 um2 for phase matching, inversion coefficient near 0.2 at code 255
-xm_r2pp yp yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l = 1 keeps the lvt pmos saturated, 0.1 v across it at ff and 70 c
+xm_r2pp yp yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ l = 1 and the well on vdd keep the lvt pmos saturated, 0.3 v or more across it at ff and 70 c
 xm_r2nn yn yn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm_r2np yn yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
