@@ -61,6 +61,10 @@ bcount count 0 v={v(count0)+2*v(count1)+4*v(count2)+8*v(count3)+16*v(count4)+32*
 .meas tran release when v(xdut.hold)={vdd/2} fall=1 from={ton}
 .meas tran wake_us param={1e6*(release-ton)}
 
+* first clock edge after enable, which the output gate holds back until release
+.meas tran first_edge when v(clk)={vdd/2} rise=1 from={ton}
+.meas tran edge_us param={1e6*(first_edge-ton)}
+
 .meas tran isup_on avg i(vsup) from={tstart} to={tstop}
 .meas tran ion_ua param={-1e6*isup_on}
 .meas tran isup_off avg i(vsup) from=2u to={ton-1u}

@@ -355,8 +355,8 @@ gave:
 - slicer_edges and slicer_off: met.
 - slicer_edges_mismatch: missed at ss_cold only, 22 of 80 samples with too few edges (17 of them at
   one third of the amplitude). Sign-off runs the slicer's mismatch samples at tt alone, so this case
-  is not covered there. The slicer's self-biased inverters are slowest at ss and 0 C, and a few
-  samples do not trip at 7 mV. It is listed as open, not mended yet.
+  is not covered there. The cause was an unfinished wake-up, and after the repair described in the
+  section on the slicer wake-up every crossing meets all three slicer rows.
 
 An earlier run, before the core was drawn, gave the same slicer result and 29.1 mVpp at fs and 0 C
 for the in-phase amplitude at code 128.
@@ -443,3 +443,154 @@ The step moves the DAC current and the detector's bias together, so the final am
 with no ringing that lasts.
 
 .. image:: iref_step.png
+
+Slicer wake-up cut short at ss and 0 C
+--------------------------------------
+
+At the ss_cold crossing the slicer bench gave no edge at all in its window for 22 of 80 mismatch
+samples: 17 at 7 mV (8 at 20 kHz and 9 at 2 MHz, mostly the same samples) and 5 at 22 mV. These
+figures are from the slicer bench alone in a scratch copy of the crossings configuration
+(``signoff sim`` at ss_cold, ``--samples 20 --at fsig=20e3,2e6 --at amp_mv=7,22``, schematic).
+
+While the slicer is off, y is parked at vss and x leaks to it, so both inverters start from 0 V at
+enable. At ss, 1.7 V and 0 C the head current charges x (about 265 fF) at roughly 0.8 V/us, and x
+reaches the trip point (0.47 V to 0.50 V) about 0.6 us after enable. The shorts take their gate from
+the ramp and stop conducting once the ramp is within a threshold of the trip point, near 1.1 V to
+1.3 V at this corner, which the ramp reaches 0.6 us to 0.8 us after enable. In the failing samples
+x was still below its trip point when the shorts opened. Hand runs of the failing decks with the
+inner nodes saved show sample 9 (20 kHz, 7 mV) with xn at 0.476 V and yn at 0.609 V after
+release, while the plus side had settled. Its differential offset at y was -77 mV against a swing of
+69 mVpp, and its inverter gain 6.3 against 9 to 12 for samples that had settled. The samples that
+fail are those whose head mirror runs slow against the ramp mirror, or whose short has a high
+threshold. At tt the supply is higher and
+the thresholds are lower, which leaves enough time.
+
+A preset now lifts x and y above the trip point at enable. The node kick is precharged to vdd while
+the slicer is off and discharged at the full bias current into a 4 um by 4 um MIM, so it falls more
+than ten times faster than the ramp. One NMOS follower on each side (0.42/0.15, gate on kick, fed
+through a shared 0.42/0.5 PMOS switch on onb) pulls y, and x through the closed short, up to about
+kick minus a threshold, and lets go within about 0.1 us. From above the trip point the input device
+pulls x and y down strongly, and at ss_cold they settle to within 0.1 mV about 0.4 us after enable,
+while the shorts are still fully on. The shorts are now lvt devices, so they conduct down to a lower
+ramp voltage. The head current, the ramp and the release are unchanged, so the wake-up time and the
+supply current when on (1.0 uA to 1.5 uA at ss_cold, 3.5 uA to 4.6 uA at tt) stay as they were.
+The coupling capacitors and the load cap on x are unchanged, and ``slicer_shift`` reads 0.0007 %
+to 0.022 % at tt, slow and fast (``signoff sim signoff/oveq.toml slicer_shift --corner
+tt,slow,fast``, extracted core).
+
+With the preset, the runs below give no failing sample in any slicer row. The sign-off corners were
+run with ``signoff sim signoff/oveq.toml slicer --at fsig=20e3,2e6 --at amp_mv=7,22 --samples 20``
+and the crossings with the scratch configuration above, each with 20 mismatch samples at 7 mV and
+22 mV and at 20 kHz and 2 MHz (schematic). The original netlist failed only at ss_cold, which the
+earlier crossings run and a rerun at tt confirm. Slow and fast were not run with mismatch before
+the repair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Failing samples before
+     - Failing samples after
+     - ``slicer_off`` after (nA)
+   * - tt
+     - 0 of 80
+     - 0 of 80
+     - 0.057
+   * - slow
+     - not run
+     - 0 of 80
+     - 0.050
+   * - fast
+     - not run
+     - 0 of 80
+     - 0.112
+   * - ss_cold
+     - 22 of 80
+     - 0 of 80
+     - 0.050
+   * - ff_hot_low, ss_passives_low, ff_passives_high, sf_hot, fs_cold
+     - 0 of 80 each
+     - 0 of 80 each
+     - 0.057 to 0.115
+
+The nominal sample passes ``slicer_edges`` at every corner and crossing, before and after. Over
+mismatch the off current reaches 1.17 nA (sf_hot), against the 10 nA of ``slicer_off``.
+
+Slicer wake-up time
+-------------------
+
+The wake-up time is taken from the rise of ``on`` to the fall of ``hold`` (``wake_us``), after
+which every edge in the count window is a sine crossing. The bench also prints the time of the
+first clock edge after enable (``edge_us``). At 2 MHz that edge follows the release within 0.1 us
+to 0.4 us. At 20 kHz it waits for the next crossing of the sine, about 9.5 us after enable in the
+bench. In some samples the clock rises at release itself, when the sine is in its positive half (tt,
+20 kHz: 0.80 us), so the search logic must ignore edges before the release time. The table gives
+the nominal sample and the range over 20 mismatch samples, from the runs of the previous section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release, nominal (us)
+     - Release over mismatch (us)
+     - First edge at 2 MHz over mismatch (us)
+   * - tt
+     - 0.79
+     - 0.65 to 0.93
+     - 0.82 to 0.95
+   * - slow
+     - 2.09
+     - 1.60 to 2.63
+     - 1.95 to 2.92
+   * - fast
+     - 0.37
+     - 0.32 to 0.42
+     - 0.34 to 0.43
+   * - ss_cold
+     - 1.85
+     - 1.41 to 2.32
+     - 1.49 to 2.48
+   * - ff_hot_low
+     - 0.71
+     - 0.59 to 0.83
+     - 0.81 to 0.88
+   * - ss_passives_low
+     - 1.02
+     - 0.83 to 1.20
+     - 0.87 to 1.41
+   * - ff_passives_high
+     - 0.59
+     - 0.49 to 0.68
+     - 0.51 to 0.86
+   * - sf_hot
+     - 1.02
+     - 0.83 to 1.20
+     - 0.87 to 1.39
+   * - fs_cold
+     - 0.58
+     - 0.48 to 0.66
+     - 0.51 to 0.87
+
+The slow corner has the longest wake-up, 2.63 us, because its high cap corner enlarges the ramp
+capacitor. The first edge at 2 MHz then comes up to 2.92 us after enable, close to the 3.1 us at
+which the bench opens its count window.
+
+Head current and lvt shorts alone
+---------------------------------
+
+Before the preset, the same ss_cold run at 7 mV (40 samples) was repeated with stronger heads and
+lvt shorts. Twice the head width left 11 samples failing, twice the head width with lvt shorts left
+2, and three times the head width with lvt shorts left 1 (sample 1 at 2 MHz). Charging x from 0 V
+by the head current still races the ramp, and the mismatch of the 0.42 um mirror devices decides
+the race, so the head was left at its old size.
+
+Slicer with y parked at vdd
+---------------------------
+
+Parking y at vdd while off, with a PMOS in place of each park NMOS, also lets the inverters settle
+from above, and they settled within 0.2 us. The same ss_cold run at 7 mV still failed 1 of 40
+samples, with differential offsets at y up to 166 mV. At enable x then falls from about 1.4 V to the
+trip point, which pulls A down by about 9 mV in the bench (500 kohm and 10 pF at 20 kHz). A is still
+recovering when the shorts open, and the inverter gain of 25 to 45 at the settled trip point turns
+that common-mode step at x into large offsets at y. With the preset, x ends 0.5 V above where it
+starts, as in the old wake-up, so the step on A is no larger than before.

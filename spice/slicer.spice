@@ -23,6 +23,17 @@ xm_run_n run ramp vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4
 xm_hold_p hold run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_hold_n hold run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* trip-point preset
+* kick falls more than ten times faster than ramp, so the followers lift x and y above the trip point and
+* let go well before the shorts open; the inverters then settle from above, where the input device is
+* strong, instead of being charged from 0 v by the head current
+xm_kick_up kick on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_kick_dn kick nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ full bias current, twice the ramp's
+xc_kick kick vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ a sixth of the ramp cap
+xm_lift_sw lift onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little leakage while off
+cw_kick kick vss 1f $ estimate
+cw_lift lift vss 1f $ estimate
+
 * swap control
 xm_swap_p1 swap_mid onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_swap_p2 swap run swap_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -63,8 +74,9 @@ xm_in_p yp xp fp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xm_load_p yp yp fp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets a gain near 20
 xm_neut_p yn xp yn vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cancels the differential miller load on xp
 xm_foot_p fp on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_short_p xp ramp sp yp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ isolated pwell on yp, so xp leaks only to yp
+xm_short_p xp ramp sp yp sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, on down to a lower ramp; isolated pwell on yp, so xp leaks only to yp
 xm_gate_p sp on yp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_lift_p lift kick yp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, lets go near trip plus vth
 xm_park_p yp onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_load_p xp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ swamps the miller change between on and off
 cw_yp yp vss 1f $ estimate
@@ -75,8 +87,9 @@ xm_in_n yn xn fn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xm_load_n yn yn fn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets a gain near 20
 xm_neut_n yp xn yp vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ cancels the differential miller load on xn
 xm_foot_n fn on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_short_n xn ramp sn yn sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ isolated pwell on yn, so xn leaks only to yn
+xm_short_n xn ramp sn yn sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, on down to a lower ramp; isolated pwell on yn, so xn leaks only to yn
 xm_gate_n sn on yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_lift_n lift kick yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ follower, lets go near trip plus vth
 xm_park_n yn onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_load_n xn vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ swamps the miller change between on and off
 cw_yn yn vss 1f $ estimate
