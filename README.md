@@ -56,7 +56,8 @@ each row, part and planted fault that is not met or not built yet, with its reas
 Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF OPEN). Every bench
 of that configuration simulates the extraction of the drawn Wien core (source "extracted core")
 with every other block as transistors from its schematic; the slicer bench holds the slicer alone,
-on its schematic. Each cell gives the range of the figure over the runs of that row (tt, or tt, slow
+on its schematic. The slicer rows come from the `.ci/run` after the slicer's wake-up change, and
+the other rows from the full run before it. Each cell gives the range of the figure over the runs of that row (tt, or tt, slow
 and fast with their temperatures and codes). The model and logic rows have no bench yet. The
 reasons for every unmet row are in `signoff/pending`.
 
@@ -96,7 +97,7 @@ reasons for every unmet row are in `signoff/pending`.
 | slicer_shift | -0.3 to 0.3 % | 0.00061 to 0.0101 | 0.00061 to 0.0147 | met | extracted core |
 | slicer_edges | 0 to 0 edges | 0 | 0 | met | schematic |
 | slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | schematic |
-| slicer_off | at most 10 nA | 0.0533 | 0.0462 to 0.104 | met | schematic |
+| slicer_off | at most 10 nA | 0.0575 | 0.0499 to 0.112 | met | schematic |
 | comp_loop_gain | at most -1 dB | -1.69 to -1.61 | -2.27 to -1.15 | met | extracted core |
 | midband_amplitude_i | 30 to 50 mV | 31.85 to 34.86 | 30.47 to 36.18 | met | extracted core |
 | midband_amplitude_q | 30 to 50 mV | 33.62 to 36.03 | 32.07 to 37.28 | met | extracted core |
