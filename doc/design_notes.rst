@@ -462,8 +462,7 @@ inner nodes saved show sample 9 (20 kHz, 7 mV) with xn at 0.476 V and yn at 0.60
 release, while the plus side had settled. Its differential offset at y was -77 mV against a swing of
 69 mVpp, and its inverter gain 6.3 against 9 to 12 for samples that had settled. The samples that
 fail are those whose head mirror runs slow against the ramp mirror, or whose short has a high
-threshold. At tt the supply is higher and
-the thresholds are lower, which leaves enough time.
+threshold. At tt the supply is higher and the thresholds are lower, which leaves enough time.
 
 A preset now lifts x and y above the trip point at enable. The node kick is precharged to vdd while
 the slicer is off and discharged at the full bias current into a 4 um by 4 um MIM, so it falls more
@@ -600,8 +599,8 @@ Detector referenced to IREF and a poly resistor
 
 This is the third attempt at the amplitude rows, after the long-channel integrator mirror and the
 matched proportional reference chain above, and after a matched-unit detector with a larger excess
-whose set point followed nUT over the preamplifier gain (51 mVpp to 59 mVpp at the fast corner on
-its detector testbench). That detector and this one are kept on local branches and are not part of
+whose set point followed nUT over the preamplifier gain (51 mVpp to 59 mVpp at the fast corner,
+detector testbench, schematic, on the Wien core before it was drawn). That detector and this one are kept on local branches and are not part of
 the design.
 
 The set point of any detector whose weak-inversion squarers see a preamplifier gain times the
@@ -618,8 +617,8 @@ Runs of the whole circuit (``signoff sim``, extracted Wien core, other blocks sc
 - quadrature_amplitude_i: 29.0 mVpp to 43.5 mVpp, one sample of 40 outside.
   quadrature_amplitude_q: 30.7 mVpp to 44.4 mVpp, met.
 - function: in-phase THD at code 128 rose to -29.2 dB at worst (fast, low range), against about
-  -51 dB with the present detector. The translinear cells are not free of ripple at twice f0, and
-  the proportional path carries that ripple into the trim.
+  -51 dB with the present detector. The likely cause, not yet confirmed by a run, is ripple at twice
+  f0 from the translinear cells, which the proportional path carries into the trim.
 - midband at slow, high range: the envelope still moved by 5.4 % over the last 20 cycles, so the
   tone measurement gave no figure.
 - powerup_cycles: 55 cycles at fast, code 0, low range (limit 40).

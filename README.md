@@ -57,8 +57,8 @@ Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF
 of that configuration simulates the extraction of the drawn Wien core (source "extracted core")
 with every other block as transistors from its schematic; the slicer bench holds the slicer alone,
 on its schematic. The slicer rows come from the `.ci/run` after the slicer's wake-up change, and
-the other rows from the full run before it. Each cell gives the range of the figure over the runs of that row (tt, or tt, slow
-and fast with their temperatures and codes). The model and logic rows have no bench yet. The
+the other rows from the full run before it. Each cell gives the range of the figure over the runs
+of that row (tt, or tt, slow and fast with their temperatures and codes). The model and logic rows have no bench yet. The
 reasons for every unmet row are in `signoff/pending`.
 
 | Row | Limit | tt | All corners | Status | Source |
