@@ -600,7 +600,7 @@ Detector referenced to IREF and a poly resistor
 This is the third attempt at the amplitude rows, after the long-channel integrator mirror and the
 matched proportional reference chain above, and after a matched-unit detector with a larger excess
 whose set point followed nUT over the preamplifier gain (51 mVpp to 59 mVpp at the fast corner,
-detector testbench, schematic, on the Wien core before it was drawn). That detector and this one are kept on local branches and are not part of
+detector testbench, schematic). That detector and this one are kept on local branches and are not part of
 the design.
 
 The set point of any detector whose weak-inversion squarers see a preamplifier gain times the
