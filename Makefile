@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: run test unit signoff pending layout layout-png gm-over-i crossings loop-step clean
+.PHONY: run test unit signoff pending layout layout-png cosim gm-over-i crossings loop-step clean
 
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
 run:
@@ -32,7 +32,18 @@ layout-png: layout
 gm-over-i:
 	@for corner in tt slow fast; do signoff sim signoff/oveq.toml gm_over_i --schematic --corner $$corner --at code=0,255 --at temp=0,70 || exit 1; done
 
-signoff: layout
+# the search logic as a d_cosim model for the top level's ngspice runs
+COSIM := build/sv/oveq_ctrl_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): sv/oveq_ctrl.sv sv/oveq_ctrl_cosim.v
+	rm -rf build/sv && mkdir -p build/sv
+	cd build/sv && ngspice vlnggen -- -Wno-fatal ../../sv/oveq_ctrl.sv ../../sv/oveq_ctrl_cosim.v > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $@
+
+signoff: layout cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # each block's shortest bench at the corner crossings, outside CI

@@ -14,11 +14,13 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_s en 1k
 vrange range_s 0 {vdd*range_hi}
 rrange range_s range 1k
+
+* slicer gate as the logic drives it, on from enable unless ovr_level is 1
 .param ovr_level=1
-vovr ovr_s 0 {vdd*ovr_level}
-rovr ovr_s ovr 1k
-vclk clk_s 0 0
-rclk clk_s clk_ref 1k
+vslc slicer_on_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd*(1-ovr_level)})
+rslc slicer_on_s slicer_on 1k
+
+* code pins
 v7 c7 0 {vdd*b7}
 r7 c7 code7 1k
 v6 c6 0 {vdd*b6}
@@ -36,11 +38,15 @@ r1 c1 code1 1k
 v0 c0 0 {vdd*b0}
 r0 c0 code0 1k
 
-xdut vdd 0 en range code7 code6 code5 code4 code3 code2 code1 code0 ovr iref clk_ref i_p i_n q_p q_n done oveq
+* analog part of the top level, with the code on its dac inputs; the whole top level with its
+* logic runs in the powerup bench
+xdut vdd 0 en range code7 code6 code5 code4 code3 code2 code1 code0 slicer_on iref i_p i_n q_p q_n slicer_clk oveq_analog
 
-* 100 ff mixer input on every output side, and a logic input on done
+* the logic's slicer clock input
+xclk slicer_clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
+
+* 100 ff mixer input on every output side
 cip i_p 0 100f
 cin i_n 0 100f
 cqp q_p 0 100f
 cqn q_n 0 100f
-cdone done 0 5f
