@@ -11,19 +11,19 @@ module oveq_model (
   output logic       slicer_clk
 );
 
-  // frequency law per range, f = F x g(c x) / g(c) with x = (base + code) / (base + 255)
+  // frequency law per range: f = F x g(c x) / g(c), x = (base + code) / (base + 255)
   real f_full_low = 290.0e3;
   real c_low = 0.05;
   real f_full_high = 2.9e6;
   real c_high = 0.05;
   real base_units = 10.0;
 
-  // amplitude and start-up envelope from enable
+  // envelope from enable: amp (1 - (1 - start_fraction) exp(-n / tau_cycles)) after n cycles
   real amp_mvpp = 40.0;
   real start_fraction = 0.3;
   real tau_cycles = 4.0;
 
-  // slicer wake-up from its enable, and the least amplitude that it follows
+  // slicer edges begin wake_s after its enable, and only above slicer_min_mvpp
   real wake_s = 2.0e-6;
   real slicer_min_mvpp = 5.0;
 
@@ -45,64 +45,63 @@ module oveq_model (
   endfunction
 
   function automatic real frequency(input logic high, input logic [7:0] value);
-    real x, full, c;
+    real x, f_full, c;
     x = (base_units + value) / (base_units + 255.0);
-    full = high ? f_full_high : f_full_low;
+    f_full = high ? f_full_high : f_full_low;
     c = high ? c_high : c_low;
-    return full * x * g(c * x) / g(c);
+    return f_full * x * g(c * x) / g(c);
   endfunction
 
-  // oscillator, advanced in sixteenths of a period so that a code change acts at once
+  // oscillator
+  // the phase advances in sixteenths of a cycle at the frequency of the present code, so a
+  // code change acts within one step; each step is timed from the ideal time of the last
+  // one, so the 1 ps rounding of the delays does not build up
   localparam int STEPS = 16;
+  localparam real TWO_PI = 6.283185307179586;
+
   real    freq_hz;
-  real    time_enable_s;
-  real    envelope;
+  real    cycles;
+  real    step_due_ns;
   integer phase_step;
-  logic   running;
-
-  assign freq_hz = frequency(range_hi, code);
-
-  always @(posedge en) time_enable_s = $realtime * 1.0e-9;
 
   always begin
-    if (!en) begin
-      running = 1'b0;
-      phase_step = 0;
-      envelope = 0.0;
-      vi_mv = 0.0;
-      vq_mv = 0.0;
-      @(posedge en);
-    end
-    running = 1'b1;
-    #(1.0e9 / (freq_hz * STEPS));
-    if (en) begin
-      phase_step = (phase_step + 1) % STEPS;
-      envelope = amp_mvpp * (1.0 - (1.0 - start_fraction)
-                 * $exp(-($realtime * 1.0e-9 - time_enable_s) * freq_hz / tau_cycles));
-      vi_mv = 0.5 * envelope * $sin(6.283185307 * phase_step / STEPS);
-      vq_mv = 0.5 * envelope * $sin(6.283185307 * phase_step / STEPS - 1.570796327);
+    freq_hz = 0.0;
+    cycles = 0.0;
+    phase_step = 0;
+    envelope_mvpp = 0.0;
+    vi_mv = 0.0;
+    vq_mv = 0.0;
+    wait (en === 1'b1);
+    step_due_ns = $realtime;
+
+    while (en === 1'b1) begin
+      freq_hz = frequency(range_hi, code);
+      step_due_ns = step_due_ns + 1.0e9 / (freq_hz * STEPS);
+      #(step_due_ns - $realtime);
+      if (en === 1'b1) begin
+        phase_step = (phase_step + 1) % STEPS;
+        cycles = cycles + 1.0 / STEPS;
+        envelope_mvpp = amp_mvpp * (1.0 - (1.0 - start_fraction) * $exp(-cycles / tau_cycles));
+        vi_mv = 0.5 * envelope_mvpp * $sin(TWO_PI * phase_step / STEPS);
+        vq_mv = 0.5 * envelope_mvpp * $sin(TWO_PI * phase_step / STEPS - TWO_PI / 4.0);
+      end
     end
   end
 
-  assign envelope_mvpp = envelope;
-
-  // slicer, a clock high over the positive half of the in-phase output once awake
-  real  time_slicer_on_s;
+  // slicer, high over the positive half of the in-phase output once awake
   logic awake;
-
-  always @(posedge slicer_on) time_slicer_on_s = $realtime * 1.0e-9;
 
   always begin
     awake = 1'b0;
-    wait (en && slicer_on);
+    wait (en === 1'b1 && slicer_on === 1'b1);
     #(wake_s * 1.0e9);
-    if (en && slicer_on) begin
+    if (en === 1'b1 && slicer_on === 1'b1) begin
       awake = 1'b1;
-      wait (!(en && slicer_on));
+      wait (en !== 1'b1 || slicer_on !== 1'b1);
     end
   end
 
-  always @(phase_step, awake, envelope)
-    slicer_clk = awake && envelope >= slicer_min_mvpp && phase_step < STEPS / 2;
+  always_comb
+    slicer_clk = awake && envelope_mvpp >= slicer_min_mvpp && phase_step < STEPS / 2;
 
 endmodule

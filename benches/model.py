@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+import oveq_measure as measure  # noqa: E402
+import oveq_model_fit as fit  # noqa: E402
+from oveq_measure import MeasureError  # noqa: E402
+
+FIT_CODES = (0, 64, 255)
+CHECK_CODES = (16, 128, 224)
+ENABLE_S = 2e-6
+
+# frequency runs as in the coverage bench: 25 cycles, the last 10 measured
+FREQ_CYCLES = 25
+MEASURED_CYCLES = 10
+
+# start-up run as in the startup bench, final amplitude over cycles 60 to 80
+STARTUP_RANGE = 0
+STARTUP_CODE = 128
+STARTUP_CYCLES = 90
+FINAL_FROM, FINAL_TO = 60, 80
+
+# slicer alone on a 2 MHz sine of 22 mV peak, as in the slicer bench
+SLICER_FREQ = 2e6
+SLICER_AMP_MV = 22
+SLICER_ON_S = 20e-6
+SLICER_SPAN_S = 10e-6
+
+# search targets (range_hi, Hz); two more sit midway between two codes near 20 kHz and 200 kHz
+TARGETS = [
+    (0, 20e3), (0, 35e3), (0, 60e3), (0, 100e3), (0, 150e3), (0, 200e3),
+    (1, 200e3), (1, 350e3), (1, 600e3), (1, 1e6), (1, 1.5e6), (1, 2e6),
+]
+MIDWAY_NEAR = [(0, 20e3), (1, 200e3)]
+REFERENCE_CYCLE_LIMIT = 60000
+
+PARALLEL_RUNS = 2
+STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+# decks
+
+def estimate_hz(range_hi, code):
+    return (1.35e6 if range_hi else 1.35e5) * ((10 + code) / 138) ** 0.95
+
+
+def standard_cells(folder, texts):
+    # the netlist holds the project's blocks only, so the kit's standard cells that the
+    # top level and the slicer load use are copied from the kit's library
+    names = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(texts))))
+    library = Path(os.path.expandvars(STANDARD_CELLS)).read_text(encoding="ascii")
+    blocks = []
+    for name in names:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", library, re.M | re.S)
+        if not found:
+            raise BenchError(f"{name} not found in {STANDARD_CELLS}")
+        blocks.append(found.group(0))
+    path = Path(folder) / "standard_cells.spice"
+    path.write_text("\n\n".join(blocks) + "\n", encoding="ascii")
+    return path
+
+
+def oscillator_deck(env, cells, name, range_hi, code, cycles, saves):
+    freq = estimate_hz(range_hi, code)
+    step = 1 / (100 * freq)
+    stop = ENABLE_S + cycles / freq
+    columns = {"vi": "v(i_p)-v(i_n)", "vq": "v(q_p)-v(i_p)"}
+    lets = "\n".join(f"let {column} = {columns[column]}" for column in saves)
+    nodes = " ".join(sorted({node for column in saves for node in
+                             re.findall(r"v\((\w+)\)", columns[column])}))
+    return f"""OVEQ model fit: {name}, range_hi {range_hi}, code {code}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {cells}
+.include {ROOT}/spice/oveq.spice
+.param code={code} range_hi={range_hi} ten={ENABLE_S}
+.include {ROOT}/benches/drive.spice
+.control
+set num_threads=1
+save {nodes}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+{lets}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {' '.join(saves)}
+.endc
+.end
+"""
+
+
+def slicer_deck(env, cells):
+    return f"""OVEQ model fit: slicer wake-up
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {cells}
+.param fsig={SLICER_FREQ} amp_mv={SLICER_AMP_MV} ton={SLICER_ON_S}
+.param period={{1/fsig}}
+
+* source and node capacitance as in the slicer bench
+.param rnet={{1e10/fsig}} cnet=10p
+.param lag={{6.2832e10*cnet}} vpeak={{amp_mv*1e-3*sqrt(1+lag*lag)}}
+
+vsup vdd 0 {{vdd}}
+vload vload 0 {{vdd}}
+vsp srcp 0 sin(0.4 {{vpeak}} {{fsig}} 0 0 0)
+vsn srcn 0 sin(0.4 {{vpeak}} {{fsig}} 0 0 180)
+rnp srcp ap {{rnet}}
+rnn srcn an {{rnet}}
+cnp ap 0 {{cnet}}
+cnn an 0 {{cnet}}
+von ondrive 0 pulse(0 {{vdd}} {{ton}} 1n 1n 1 2)
+ron ondrive on 1k
+
+xdut vdd 0 ap an on clk slicer
+cclk clk 0 5f
+xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
+
+.tran {{period/400}} {{ton+{SLICER_SPAN_S}}} 0 {{period/200}}
+.save v(clk) v(xdut.hold)
+.meas tran release when v(xdut.hold)={{vdd/2}} fall=1 from={{ton}}
+.meas tran wake_us param={{1e6*(release-ton)}}
+.meas tran first_edge when v(clk)={{vdd/2}} rise=1 from={{ton}}
+.meas tran edge_us param={{1e6*(first_edge-ton)}}
+.options num_threads=1
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text, encoding="ascii")
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    failed = [line for line in output.splitlines()
+              if re.search(r"\berror\b|failed|aborted|too small", line, re.I)]
+    if result.returncode != 0 or failed:
+        detail = failed[0].strip() if failed else f"exit {result.returncode}"
+        raise BenchError(f"ngspice run {name} failed: {detail} (see {log})")
+    return output
+
+
+def measured(output, name, what):
+    found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", output, re.M)
+    if not found:
+        raise BenchError(f"{what}: no value of {name}")
+    return float(found[-1])
+
+
+# transistor runs
+
+def transistor_runs(env, folder):
+    cells = standard_cells(folder, [(ROOT / "spice" / "oveq.spice").read_text(), slicer_deck(env, "")])
+    jobs = {}
+    for range_hi in fit.RANGES:
+        for code in sorted(FIT_CODES + CHECK_CODES):
+            name = f"freq_r{range_hi}_c{code}"
+            jobs[name] = oscillator_deck(env, cells, name, range_hi, code, FREQ_CYCLES, ["vi"])
+    jobs["startup"] = oscillator_deck(env, cells, "startup", STARTUP_RANGE, STARTUP_CODE,
+                                      STARTUP_CYCLES, ["vi"])
+    jobs["slicer"] = slicer_deck(env, cells)
+
+    # longest runs first, so that two workers finish close together
+    order = ["startup"] + [name for name in jobs if name.startswith("freq_r0")]
+    order += [name for name in jobs if name not in order]
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(run_ngspice, folder, name, jobs[name]) for name in order}
+        outputs = {name: future.result() for name, future in futures.items()}
+    return outputs
+
+
+def frequency_rows(folder):
+    rows = []
+    for range_hi in fit.RANGES:
+        for code in sorted(FIT_CODES + CHECK_CODES):
+            path = Path(folder) / f"freq_r{range_hi}_c{code}.txt"
+            wave = measure.read_wave(path, ["vi"])
+            figures = measure.measure_freq(wave, MEASURED_CYCLES)
+            if "freq_khz" not in figures:
+                raise BenchError(f"range {range_hi} code {code}: no oscillation in {path}")
+            rows.append((range_hi, code, 1e3 * figures["freq_khz"]))
+    return rows
+
+
+# icarus
+
+def search(folder, plusargs, fitted):
+    binary = Path(folder) / "search_tb.vvp"
+    sources = [ROOT / "sv" / "oveq_ctrl.sv", ROOT / "sv" / "oveq_model.sv",
+               ROOT / "benches" / "search_tb.sv"]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+
+    targets = list(TARGETS)
+    for range_hi, near in MIDWAY_NEAR:
+        targets.append((range_hi, fit.midway_target(*fitted[range_hi], near)[0]))
+
+    results = []
+    for range_hi, target in targets:
+        arguments = [f"+target_hz={target:.9g}", f"+range_hi={range_hi}",
+                     f"+cycle_limit={REFERENCE_CYCLE_LIMIT}", *plusargs]
+        result = subprocess.run(["vvp", "-N", str(binary), *arguments], cwd=folder,
+                                capture_output=True, text=True)
+        found = re.search(r"^result code (\d+) freq_hz (\S+) cycles (\d+)$", result.stdout, re.M)
+        if result.returncode != 0 or not found:
+            lines = (result.stdout + result.stderr).strip().splitlines()
+            raise BenchError(f"search for {target:.6g} Hz in range {range_hi} failed: "
+                             f"{lines[-1] if lines else 'no output'}")
+        code, freq, cycles = int(found.group(1)), float(found.group(2)), int(found.group(3))
+
+        # the model must run the fitted law, or the plusargs did not reach it
+        expected = float(fit.law(code, *fitted[range_hi]))
+        if abs(freq - expected) > 1e-6 * expected:
+            raise BenchError(f"the model runs at {freq:.6g} Hz at code {code}, "
+                             f"the fitted law gives {expected:.6g} Hz")
+        results.append((range_hi, target, code, freq, cycles))
+    return results
+
+
+def main():
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+
+    outputs = transistor_runs(env, folder)
+    rows = frequency_rows(folder)
+    record = Path(folder) / "frequencies.txt"
+    fit.write_record(record, rows)
+    rows = fit.read_record(record)
+
+    # fit and check
+    fitted = fit.fit_ranges(rows, FIT_CODES)
+    for range_hi, (full, c) in fitted.items():
+        print(f"fit range {range_hi}: F {full / 1e3:.4f} kHz, c {c:.5f}, base {fit.BASE_UNITS:g}")
+    fits, _ = fit.check_errors(rows, fitted, FIT_CODES)
+    checks, freq_err_pct = fit.check_errors(rows, fitted, CHECK_CODES)
+    for role, table in (("fit", fits), ("check", checks)):
+        for range_hi, code, freq, model, error in table:
+            print(f"{role} range {range_hi} code {code}: transistors {freq / 1e3:.4f} kHz, "
+                  f"model {model / 1e3:.4f} kHz, error {error:.3f} %")
+
+    # start-up and slicer
+    wave = measure.read_wave(Path(folder) / "startup.txt", ["vi"])
+    envelope = fit.measure_envelope(wave, ENABLE_S, FINAL_FROM, FINAL_TO)
+    print(f"start-up range {STARTUP_RANGE} code {STARTUP_CODE}: {envelope['amp_mvpp']:.2f} mVpp, "
+          f"start {envelope['start_fraction']:.3f}, tau {envelope['tau_cycles']:.2f} cycles")
+    wake_us = measured(outputs["slicer"], "wake_us", "slicer run")
+    edge_us = measured(outputs["slicer"], "edge_us", "slicer run")
+    print(f"slicer: release {wake_us:.3f} us, first edge {edge_us:.3f} us after enable")
+
+    plusargs = [
+        f"+f_full_low={fitted[0][0]:.9g}", f"+c_low={fitted[0][1]:.9g}",
+        f"+f_full_high={fitted[1][0]:.9g}", f"+c_high={fitted[1][1]:.9g}",
+        f"+base_units={fit.BASE_UNITS:.9g}",
+        f"+amp_mvpp={envelope['amp_mvpp']:.9g}",
+        f"+start_fraction={envelope['start_fraction']:.9g}",
+        f"+tau_cycles={envelope['tau_cycles']:.9g}",
+        f"+wake_s={edge_us * 1e-6:.9g}",
+    ]
+    (Path(folder) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n", encoding="ascii")
+
+    # search with the logic
+    results = search(folder, plusargs, fitted)
+    errors, search_err_pct = fit.search_errors(results)
+    for (range_hi, target, code, freq, cycles), error in zip(results, errors):
+        print(f"search range {range_hi} target {target / 1e3:.4f} kHz: code {code}, "
+              f"{freq / 1e3:.4f} kHz, error {error:.2f} %, done after {cycles} reference cycles")
+
+    print(f"freq_err_pct = {freq_err_pct:.4g}")
+    print(f"search_err_pct = {search_err_pct:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

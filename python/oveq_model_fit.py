@@ -1,0 +1,229 @@
+import math
+
+import numpy as np
+
+import oveq_measure as measure
+from oveq_measure import MeasureError
+
+FULL_CODE = 255
+BASE_UNITS = 10.0
+RANGES = (0, 1)
+
+# search span of the inversion coefficient c at code 255; the golden-section
+# refinement starts from the best point of a log grid, so a shallow minimum
+# at either end is still found
+C_GRID = np.concatenate(([0.0], np.geomspace(1e-4, 100.0, 241)))
+GOLDEN_STEPS = 80
+
+# time constants of the start-up envelope that the fit searches, in cycles
+TAU_GRID = np.geomspace(0.05, 200.0, 241)
+
+
+# frequency law
+
+def g(i):
+    return 2.0 / (1.0 + np.sqrt(1.0 + 4.0 * np.asarray(i, dtype=float)))
+
+
+def law(code, full, c, base=BASE_UNITS):
+    x = (base + np.asarray(code, dtype=float)) / (base + FULL_CODE)
+    return full * x * g(c * x) / g(c)
+
+
+def log_misfit(codes, freqs, c, base):
+    shape = np.log(law(codes, 1.0, c, base))
+    offset = np.mean(np.log(freqs) - shape)
+    residual = np.log(freqs) - shape - offset
+    return float(np.sum(residual ** 2)), math.exp(offset)
+
+
+def golden_minimum(cost, low, high):
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+    cost_a, cost_b = cost(a), cost(b)
+    for _ in range(GOLDEN_STEPS):
+        if cost_a < cost_b:
+            high, b, cost_b = b, a, cost_a
+            a = high - ratio * (high - low)
+            cost_a = cost(a)
+        else:
+            low, a, cost_a = a, b, cost_b
+            b = low + ratio * (high - low)
+            cost_b = cost(b)
+    return (low + high) / 2
+
+
+def fit_law(codes, freqs, base=BASE_UNITS):
+    """Least squares of log f over c, with F in closed form for each c."""
+    codes = np.asarray(codes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if len(codes) != len(freqs) or len(set(codes.tolist())) < 2:
+        raise MeasureError("the fit needs frequencies at two codes or more")
+    if np.any(~np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise MeasureError("the fit needs positive, finite frequencies")
+
+    costs = [log_misfit(codes, freqs, c, base)[0] for c in C_GRID]
+    best = int(np.argmin(costs))
+    low = C_GRID[max(best - 1, 0)]
+    high = C_GRID[min(best + 1, len(C_GRID) - 1)]
+    c = golden_minimum(lambda value: log_misfit(codes, freqs, value, base)[0], low, high)
+    if costs[best] < log_misfit(codes, freqs, c, base)[0]:
+        c = C_GRID[best]
+    return log_misfit(codes, freqs, c, base)[1], float(c)
+
+
+def error_pct(model, transistor):
+    return 100.0 * abs(model - transistor) / transistor
+
+
+def fit_ranges(rows, codes, base=BASE_UNITS):
+    return {range_hi: fit_law(codes, frequencies(rows, range_hi, codes), base)
+            for range_hi in RANGES}
+
+
+def check_errors(rows, fitted, codes, base=BASE_UNITS):
+    """Model error against the transistors at each code of each range, and the worst one."""
+    checks = []
+    for range_hi in RANGES:
+        for code, freq in zip(codes, frequencies(rows, range_hi, codes)):
+            model = float(law(code, *fitted[range_hi], base))
+            checks.append((range_hi, code, freq, model, error_pct(model, freq)))
+    return checks, max(check[-1] for check in checks)
+
+
+def search_errors(results):
+    """Error of each search result (range_hi, target, code, freq, ...) and the worst one."""
+    if not results:
+        raise MeasureError("no search result")
+    errors = [error_pct(result[3], result[1]) for result in results]
+    return errors, max(errors)
+
+
+def midway_target(full, c, near, base=BASE_UNITS):
+    """Frequency halfway between the two codes whose frequencies bracket near."""
+    table = law(np.arange(FULL_CODE + 1), full, c, base)
+    code = int(np.searchsorted(table, near, side="right")) - 1
+    if not 0 <= code < FULL_CODE:
+        raise MeasureError(f"{near:g} Hz lies outside the codes ({table[0]:g} to {table[-1]:g} Hz)")
+    return float((table[code] + table[code + 1]) / 2), code
+
+
+# frequency record, one "range_hi code freq_hz" row per transistor run
+
+RECORD_HEADER = ("range_hi", "code", "freq_hz")
+
+
+def write_record(path, rows):
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" ".join(RECORD_HEADER) + "\n")
+        for range_hi, code, freq in rows:
+            handle.write(f"{range_hi:d} {code:d} {freq:.9g}\n")
+
+
+def read_record(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"record {path} not found") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"record {path} is not plain text") from None
+    except OSError as error:
+        raise MeasureError(f"cannot read record {path}: {error.strerror}") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"record {path} is empty")
+    if tuple(numbered[0][1]) != RECORD_HEADER:
+        raise MeasureError(f"{path}: first line is not '{' '.join(RECORD_HEADER)}'")
+    if len(numbered) < 2:
+        raise MeasureError(f"record {path} holds no rows")
+
+    rows = []
+    for number, fields in numbered[1:]:
+        if len(fields) != len(RECORD_HEADER):
+            raise MeasureError(f"{path}:{number}: garbled row, {len(fields)} fields for 3 columns")
+        try:
+            range_hi, code, freq = int(fields[0]), int(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: garbled row, not a number") from None
+        if range_hi not in RANGES or not 0 <= code <= FULL_CODE:
+            raise MeasureError(f"{path}:{number}: range {range_hi} or code {code} out of bounds")
+        if not math.isfinite(freq) or freq <= 0:
+            raise MeasureError(f"{path}:{number}: frequency {fields[2]} is not positive")
+        if any((range_hi, code) == row[:2] for row in rows):
+            raise MeasureError(f"{path}:{number}: range {range_hi} code {code} given twice")
+        rows.append((range_hi, code, freq))
+    return rows
+
+
+def frequencies(rows, range_hi, codes):
+    found = {code: freq for row_range, code, freq in rows if row_range == range_hi}
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise MeasureError(
+            f"no frequency for range {range_hi} at code {', '.join(map(str, missing))}")
+    return [found[code] for code in codes]
+
+
+# start-up envelope
+
+def envelope_misfit(cycles, shortfall, tau):
+    decay = np.exp(-cycles / tau)
+    scale = min(max(np.dot(shortfall, decay) / np.dot(decay, decay), 0.0), 1.0)
+    return float(np.sum((shortfall - scale * decay) ** 2)), float(scale)
+
+
+def fit_envelope(cycles, shortfall):
+    """Starting share and time constant of 1 - (1 - start) exp(-n / tau), least squares.
+
+    The shortfall is 1 - amplitude / final after n cycles. The loop overshoots and rings
+    for a few cycles, which this form cannot follow, so every cycle before the final
+    window is fitted rather than the first few alone, and the start is held between 0
+    and 1, because an overshoot of a few percent otherwise turns the fit into a step
+    from a negative start.
+    """
+    cycles = np.asarray(cycles, dtype=float)
+    shortfall = np.asarray(shortfall, dtype=float)
+    if len(cycles) < 2 or len(cycles) != len(shortfall):
+        raise MeasureError("the envelope fit needs two cycles or more")
+    if not np.all(np.isfinite(shortfall)):
+        raise MeasureError("the envelope fit needs finite amplitudes")
+    costs = [envelope_misfit(cycles, shortfall, tau)[0] for tau in TAU_GRID]
+    best = int(np.argmin(costs))
+    low = TAU_GRID[max(best - 1, 0)]
+    high = TAU_GRID[min(best + 1, len(TAU_GRID) - 1)]
+    tau = golden_minimum(lambda value: envelope_misfit(cycles, shortfall, value)[0], low, high)
+    if costs[best] < envelope_misfit(cycles, shortfall, tau)[0]:
+        tau = TAU_GRID[best]
+    return 1.0 - envelope_misfit(cycles, shortfall, tau)[1], float(tau)
+
+
+def measure_envelope(wave, enable, first, last):
+    """Final amplitude, starting share and time constant (cycles) of the in-phase envelope.
+
+    The envelope is amp (1 - (1 - start) exp(-n / tau)) after n cycles from enable, and
+    the peak to peak of each cycle is taken at its middle.
+    """
+    t, vi = wave["time"], wave["vi"]
+    if not t[0] <= enable < t[-1]:
+        raise MeasureError(f"enable time {enable:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
+    if not measure.oscillates(t, vi, (enable + t[-1]) / 2):
+        raise MeasureError("vi does not oscillate after enable")
+
+    period = measure.final_period(t, vi, enable, first, last)
+    edges = enable + period * np.arange(last + 1)
+    measure.check_cycles(t, edges, "cycles after enable")
+    amplitude = measure.cycle_peak_to_peak(t, vi, edges)
+    final = amplitude[first:last].mean()
+    if final <= measure.HYSTERESIS_FLOOR:
+        raise MeasureError("vi has no final amplitude")
+
+    shortfall = 1.0 - amplitude[:first] / final
+    start, tau = fit_envelope(np.arange(first) + 0.5, shortfall)
+    return {
+        "amp_mvpp": 1e3 * final,
+        "start_fraction": start,
+        "tau_cycles": tau,
+        "freq_hz": 1.0 / period,
+    }
