@@ -1,0 +1,273 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT / "python"))
+import oveq_model_fit as fit  # noqa: E402
+from oveq_measure import MeasureError  # noqa: E402
+
+# the law behind tests/cases/model_record_exact.txt
+EXACT = {0: (290e3, 0.3), 1: (2.85e6, 0.35)}
+
+
+def law_rows(laws, codes, base=10.0):
+    return [(range_hi, code, float(fit.law(code, full, c, base)))
+            for range_hi, (full, c) in laws.items() for code in codes]
+
+
+# frequency law
+
+def test_law_at_code_255_is_full_scale():
+    assert fit.law(255, 290e3, 0.3) == pytest.approx(290e3, rel=1e-12)
+
+
+def test_law_compresses_towards_full_scale():
+    # f / (base + code) falls as the inversion coefficient rises
+    codes = np.array([0, 64, 255])
+    per_unit = fit.law(codes, 290e3, 0.5) / (10 + codes)
+    assert np.all(np.diff(per_unit) < 0)
+    assert per_unit[0] / per_unit[-1] == pytest.approx(fit.g(0.5 * 10 / 265) / fit.g(0.5), rel=1e-12)
+
+
+@pytest.mark.parametrize("full, c", [(290e3, 0.3), (2.85e6, 0.0), (14e3, 2.5), (600e3, 0.02)])
+def test_fit_recovers_exact_law(full, c):
+    codes = [0, 64, 255]
+    fitted_full, fitted_c = fit.fit_law(codes, fit.law(np.array(codes), full, c))
+    assert fitted_full == pytest.approx(full, rel=1e-6)
+    assert fitted_c == pytest.approx(c, rel=1e-4, abs=1e-6)
+
+
+def test_fit_follows_a_factor_of_two():
+    codes = np.array([0, 64, 255])
+    freqs = fit.law(codes, 290e3, 0.3)
+    full, c = fit.fit_law(codes, freqs)
+    doubled_full, doubled_c = fit.fit_law(codes, 2 * freqs)
+    assert doubled_full == pytest.approx(2 * full, rel=1e-6)
+    assert doubled_c == pytest.approx(c, rel=1e-4)
+
+
+def test_fit_refuses_one_code():
+    with pytest.raises(MeasureError, match="two codes"):
+        fit.fit_law([64, 64], [9e4, 9e4])
+
+
+def test_fit_refuses_non_positive_frequency():
+    with pytest.raises(MeasureError, match="positive"):
+        fit.fit_law([0, 64, 255], [13e3, 0.0, 290e3])
+
+
+# record
+
+def test_exact_record_fits_and_checks():
+    rows = fit.read_record(CASES / "model_record_exact.txt")
+    fitted = fit.fit_ranges(rows, [0, 64, 255])
+    for range_hi, (full, c) in EXACT.items():
+        assert fitted[range_hi][0] == pytest.approx(full, rel=1e-6)
+        assert fitted[range_hi][1] == pytest.approx(c, rel=1e-4)
+    checks, worst = fit.check_errors(rows, fitted, [16, 128, 224])
+    assert len(checks) == 6
+    assert worst < 1e-4
+
+
+def test_record_round_trip(tmp_path):
+    rows = law_rows(EXACT, [0, 64, 255])
+    fit.write_record(tmp_path / "record.txt", rows)
+    read = fit.read_record(tmp_path / "record.txt")
+    assert [row[:2] for row in read] == [row[:2] for row in rows]
+    assert [row[2] for row in read] == pytest.approx([row[2] for row in rows], rel=1e-8)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("model_record_missing.txt", "not found"),
+    ("model_record_empty.txt", "empty"),
+    ("model_record_garbled.txt", "not a number"),
+    ("model_record_short_row.txt", "2 fields"),
+    ("model_record_no_header.txt", "first line"),
+])
+def test_bad_record_fails(name, words):
+    with pytest.raises(MeasureError, match=words):
+        fit.read_record(CASES / name)
+
+
+def test_record_with_header_only_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("range_hi code freq_hz\n")
+    with pytest.raises(MeasureError, match="no rows"):
+        fit.read_record(path)
+
+
+def test_record_refuses_a_repeated_code(tmp_path):
+    path = tmp_path / "record.txt"
+    fit.write_record(path, [(0, 64, 9e4), (0, 64, 9.1e4)])
+    with pytest.raises(MeasureError, match="twice"):
+        fit.read_record(path)
+
+
+def test_missing_fitting_code_fails():
+    rows = law_rows(EXACT, [0, 255])
+    with pytest.raises(MeasureError, match="code 64"):
+        fit.fit_ranges(rows, [0, 64, 255])
+
+
+# worst of the checks and of the search
+
+@pytest.mark.parametrize("worse_range", [0, 1])
+def test_check_takes_the_worst_in_either_range(worse_range):
+    rows = law_rows(EXACT, [16, 128, 224])
+    rows = [(r, code, freq * (1.04 if (r, code) == (worse_range, 128) else
+                              1.01 if (r, code) == (1 - worse_range, 16) else 1.0))
+            for r, code, freq in rows]
+    _, worst = fit.check_errors(rows, EXACT, [16, 128, 224])
+    assert worst == pytest.approx(100 * (1 - 1 / 1.04), rel=1e-9)
+
+
+def test_check_error_is_relative_to_the_transistors():
+    rows = [(0, 128, 0.5 * float(fit.law(128, *EXACT[0]))),
+            (1, 128, float(fit.law(128, *EXACT[1])))]
+    _, worst = fit.check_errors(rows, EXACT, [128])
+    assert worst == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_takes_the_worst_result(order):
+    results = [(0, 20e3, 5, 20.6e3, 23000), (1, 2e6, 166, 1.99e6, 23000)][::order]
+    errors, worst = fit.search_errors(results)
+    assert worst == pytest.approx(3.0)
+    assert sorted(errors) == pytest.approx([0.5, 3.0])
+
+
+def test_search_without_results_fails():
+    with pytest.raises(MeasureError):
+        fit.search_errors([])
+
+
+@pytest.mark.parametrize("near", [20e3, 100e3, 200e3])
+def test_midway_target_between_two_codes(near):
+    target, code = fit.midway_target(*EXACT[0], near)
+    low, high = fit.law(np.array([code, code + 1]), *EXACT[0])
+    assert low <= near < high
+    assert target == pytest.approx((low + high) / 2, rel=1e-12)
+
+
+def test_midway_target_outside_the_codes_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        fit.midway_target(*EXACT[0], 1e6)
+
+
+# start-up envelope
+
+def startup_wave(freq, start, tau, amp=0.032, enable=2e-6, cycles=90, points=150):
+    period = 1 / freq
+    t = np.linspace(0, enable + cycles * period, int((enable / period + cycles) * points))
+    n = np.clip((t - enable) / period, 0, None)
+    envelope = amp * (1 - (1 - start) * np.exp(-n / tau))
+    vi = np.where(t >= enable, envelope / 2 * np.sin(2 * math.pi * n), 0.0)
+    return {"time": t, "vi": vi}
+
+
+@pytest.mark.parametrize("start, tau", [(0.3, 4.0), (0.3, 2.0), (0.6, 8.0)])
+def test_envelope_recovers_start_and_tau(start, tau):
+    result = fit.measure_envelope(startup_wave(160e3, start, tau), 2e-6, 60, 80)
+    assert result["amp_mvpp"] == pytest.approx(32.0, rel=1e-3)
+    assert result["freq_hz"] == pytest.approx(160e3, rel=1e-4)
+    assert result["start_fraction"] == pytest.approx(start, abs=0.03)
+    assert result["tau_cycles"] == pytest.approx(tau, rel=0.05)
+
+
+def test_envelope_start_stays_in_bounds_with_overshoot():
+    cycles = np.arange(60) + 0.5
+    shortfall = np.where(cycles < 1, 0.22, -0.05 * np.exp(-(cycles - 1) / 3))
+    start, tau = fit.fit_envelope(cycles, shortfall)
+    assert 0.0 <= start <= 1.0
+    assert 1 - (1 - start) * math.exp(-0.5 / tau) == pytest.approx(0.78, abs=0.02)
+
+
+def test_envelope_of_a_dead_output_fails():
+    wave = startup_wave(160e3, 0.3, 4.0)
+    wave["vi"] = 1e-9 * np.sin(2 * math.pi * 160e3 * wave["time"])
+    with pytest.raises(MeasureError):
+        fit.measure_envelope(wave, 2e-6, 60, 80)
+
+
+# real-number model in icarus
+
+def run_model(tmp_path, *plusargs, **settings):
+    binary = tmp_path / "model_tb.vvp"
+    if not binary.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "sv" / "oveq_model.sv"),
+                        str(ROOT / "tests" / "model_tb.sv")], check=True, capture_output=True)
+    arguments = [f"+{name}={value}" for name, value in settings.items()] + list(plusargs)
+    result = subprocess.run(["vvp", "-N", str(binary), *arguments], capture_output=True, text=True,
+                            check=True)
+    events = {"edge": [], "envelope": []}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "edge":
+            events["edge"].append(float(fields[1]) * 1e-9)
+            events["envelope"].append(float(fields[2]))
+        elif fields and fields[0] in ("enable", "slicer_on", "change"):
+            events[fields[0]] = float(fields[1]) * 1e-9
+    events["edge"] = np.array(events["edge"])
+    return events
+
+
+FITTED = ["+f_full_low=301e3", "+c_low=0.41", "+f_full_high=2.77e6", "+c_high=0.27",
+          "+base_units=10", "+wake_s=1.5e-6", "+amp_mvpp=31", "+start_fraction=0.4",
+          "+tau_cycles=3"]
+
+
+@pytest.mark.parametrize("range_hi, code, full, c", [
+    (0, 0, 301e3, 0.41), (0, 255, 301e3, 0.41), (1, 0, 2.77e6, 0.27), (1, 137, 2.77e6, 0.27)])
+def test_model_runs_the_law(tmp_path, range_hi, code, full, c):
+    freq = float(fit.law(code, full, c))
+    events = run_model(tmp_path, *FITTED, range_hi=range_hi, code=code, code_after=code,
+                       slicer_ns=0, change_ns=1e9, stop_ns=1e3 + 1e9 * 45 / freq)
+    edges = events["edge"]
+    assert len(edges) >= 40
+    measured = (len(edges) - 2) / (edges[-1] - edges[1])
+    assert measured == pytest.approx(freq, rel=1e-5)
+
+
+def test_model_defaults(tmp_path):
+    freq = float(fit.law(128, 290e3, 0.05))
+    events = run_model(tmp_path, range_hi=0, code=128, code_after=128, slicer_ns=0, change_ns=1e9,
+                       stop_ns=1e3 + 1e9 * 25 / freq)
+    edges = events["edge"]
+    assert (len(edges) - 2) / (edges[-1] - edges[1]) == pytest.approx(freq, rel=1e-5)
+
+
+def test_model_code_change_acts_at_once(tmp_path):
+    before, after = (float(fit.law(code, 2.77e6, 0.27)) for code in (40, 200))
+    change_ns = 1e3 + 1e9 * 20.3 / before
+    events = run_model(tmp_path, *FITTED, range_hi=1, code=40, code_after=200, slicer_ns=0,
+                       change_ns=change_ns, stop_ns=change_ns + 1e9 * 30 / after)
+    edges = events["edge"]
+    later = edges[edges > events["change"]]
+    assert later[0] - events["change"] < 1.5 / before
+    assert (len(later) - 2) / (later[-1] - later[1]) == pytest.approx(after, rel=1e-5)
+
+
+def test_model_slicer_waits_for_wake_up(tmp_path):
+    freq = float(fit.law(255, 2.77e6, 0.27))
+    events = run_model(tmp_path, *FITTED, range_hi=1, code=255, code_after=255, slicer_ns=500,
+                       change_ns=1e9, stop_ns=1e4)
+    first = events["edge"][0] - events["slicer_on"]
+    assert 1.5e-6 <= first < 1.5e-6 + 1 / freq
+
+
+def test_model_envelope(tmp_path):
+    freq = float(fit.law(64, 301e3, 0.41))
+    events = run_model(tmp_path, *FITTED, range_hi=0, code=64, code_after=64, slicer_ns=0,
+                       change_ns=1e9, stop_ns=1e3 + 1e9 * 12 / freq)
+    # the phase moves in sixteenths of a cycle, and an edge may come at the wake-up itself
+    assert len(events["edge"]) >= 10
+    for edge, envelope in zip(events["edge"], events["envelope"]):
+        cycles = round((edge - events["enable"]) * freq * 16) / 16
+        assert envelope == pytest.approx(31 * (1 - 0.6 * math.exp(-cycles / 3)), rel=1e-6)
