@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 import concurrent.futures
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
@@ -44,6 +41,7 @@ MIDWAY_NEAR = [(0, 20e3), (1, 200e3)]
 REFERENCE_CYCLE_LIMIT = 60000
 
 PARALLEL_RUNS = 2
+CELLS_FILE = "standard_cells.spice"
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -65,9 +63,10 @@ def estimate_hz(range_hi, code):
     return (1.35e6 if range_hi else 1.35e5) * ((10 + code) / 138) ** 0.95
 
 
-def standard_cells(folder, texts):
+def standard_cells(folder, decks):
     # the netlist holds the project's blocks only, so the kit's standard cells that the
-    # top level and the slicer load use are copied from the kit's library
+    # top level and the slicer's load use are copied from the kit's library
+    texts = [(ROOT / "spice" / "oveq.spice").read_text(), *decks]
     names = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(texts))))
     library = Path(os.path.expandvars(STANDARD_CELLS)).read_text(encoding="ascii")
     blocks = []
@@ -76,46 +75,40 @@ def standard_cells(folder, texts):
         if not found:
             raise BenchError(f"{name} not found in {STANDARD_CELLS}")
         blocks.append(found.group(0))
-    path = Path(folder) / "standard_cells.spice"
-    path.write_text("\n\n".join(blocks) + "\n", encoding="ascii")
-    return path
+    (Path(folder) / CELLS_FILE).write_text("\n\n".join(blocks) + "\n", encoding="ascii")
 
 
-def oscillator_deck(env, cells, name, range_hi, code, cycles, saves):
+def oscillator_deck(env, name, range_hi, code, cycles):
     freq = estimate_hz(range_hi, code)
     step = 1 / (100 * freq)
     stop = ENABLE_S + cycles / freq
-    columns = {"vi": "v(i_p)-v(i_n)", "vq": "v(q_p)-v(i_p)"}
-    lets = "\n".join(f"let {column} = {columns[column]}" for column in saves)
-    nodes = " ".join(sorted({node for column in saves for node in
-                             re.findall(r"v\((\w+)\)", columns[column])}))
     return f"""OVEQ model fit: {name}, range_hi {range_hi}, code {code}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.include {cells}
+.include {CELLS_FILE}
 .include {ROOT}/spice/oveq.spice
 .param code={code} range_hi={range_hi} ten={ENABLE_S}
 .include {ROOT}/benches/drive.spice
 .control
 set num_threads=1
-save {nodes}
+save i_p i_n
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
-{lets}
+let vi = v(i_p)-v(i_n)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt {' '.join(saves)}
+wrdata {name}.txt vi
 .endc
 .end
 """
 
 
-def slicer_deck(env, cells):
+def slicer_deck(env):
+    period = 1 / SLICER_FREQ
     return f"""OVEQ model fit: slicer wake-up
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.include {cells}
+.include {CELLS_FILE}
 .param fsig={SLICER_FREQ} amp_mv={SLICER_AMP_MV} ton={SLICER_ON_S}
-.param period={{1/fsig}}
 
 * source and node capacitance as in the slicer bench
 .param rnet={{1e10/fsig}} cnet=10p
@@ -136,13 +129,18 @@ xdut vdd 0 ap an on clk slicer
 cclk clk 0 5f
 xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
 
-.tran {{period/400}} {{ton+{SLICER_SPAN_S}}} 0 {{period/200}}
-.save v(clk) v(xdut.hold)
-.meas tran release when v(xdut.hold)={{vdd/2}} fall=1 from={{ton}}
-.meas tran wake_us param={{1e6*(release-ton)}}
-.meas tran first_edge when v(clk)={{vdd/2}} rise=1 from={{ton}}
-.meas tran edge_us param={{1e6*(first_edge-ton)}}
-.options num_threads=1
+.csparam ton={{ton}} half={{vdd/2}}
+.control
+set num_threads=1
+save clk xdut.hold
+tran {period / 400:.4g} {SLICER_ON_S + SLICER_SPAN_S:.6g} 0 {period / 200:.4g}
+meas tran release when v(xdut.hold)=$&half fall=1 from=$&ton
+meas tran first_edge when v(clk)=$&half rise=1 from=$&ton
+let wake_us = 1e6*(release-ton)
+let edge_us = 1e6*(first_edge-ton)
+echo "wake_us = $&wake_us"
+echo "edge_us = $&edge_us"
+.endc
 .end
 """
 
@@ -173,23 +171,21 @@ def measured(output, name, what):
 # transistor runs
 
 def transistor_runs(env, folder):
-    cells = standard_cells(folder, [(ROOT / "spice" / "oveq.spice").read_text(), slicer_deck(env, "")])
     jobs = {}
     for range_hi in fit.RANGES:
         for code in sorted(FIT_CODES + CHECK_CODES):
             name = f"freq_r{range_hi}_c{code}"
-            jobs[name] = oscillator_deck(env, cells, name, range_hi, code, FREQ_CYCLES, ["vi"])
-    jobs["startup"] = oscillator_deck(env, cells, "startup", STARTUP_RANGE, STARTUP_CODE,
-                                      STARTUP_CYCLES, ["vi"])
-    jobs["slicer"] = slicer_deck(env, cells)
+            jobs[name] = oscillator_deck(env, name, range_hi, code, FREQ_CYCLES)
+    jobs["startup"] = oscillator_deck(env, "startup", STARTUP_RANGE, STARTUP_CODE, STARTUP_CYCLES)
+    jobs["slicer"] = slicer_deck(env)
+    standard_cells(folder, jobs.values())
 
-    # longest runs first, so that two workers finish close together
+    # longest runs first, so that the two workers finish close together
     order = ["startup"] + [name for name in jobs if name.startswith("freq_r0")]
     order += [name for name in jobs if name not in order]
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(run_ngspice, folder, name, jobs[name]) for name in order}
-        outputs = {name: future.result() for name, future in futures.items()}
-    return outputs
+        return {name: future.result() for name, future in futures.items()}
 
 
 def frequency_rows(folder):
@@ -279,6 +275,7 @@ def main():
         f"+amp_mvpp={envelope['amp_mvpp']:.9g}",
         f"+start_fraction={envelope['start_fraction']:.9g}",
         f"+tau_cycles={envelope['tau_cycles']:.9g}",
+        # wake-up as the slicer bench gives it, enable to the first clock edge at 2 MHz
         f"+wake_s={edge_us * 1e-6:.9g}",
     ]
     (Path(folder) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n", encoding="ascii")
