@@ -9,9 +9,7 @@ FULL_CODE = 255
 BASE_UNITS = 10.0
 RANGES = (0, 1)
 
-# search span of the inversion coefficient c at code 255; the golden-section
-# refinement starts from the best point of a log grid, so a shallow minimum
-# at either end is still found
+# inversion coefficient at code 255, searched on a log grid and then refined
 C_GRID = np.concatenate(([0.0], np.geomspace(1e-4, 100.0, 241)))
 GOLDEN_STEPS = 80
 
@@ -53,8 +51,8 @@ def golden_minimum(cost, low, high):
     return (low + high) / 2
 
 
+# least squares of log f, with F in closed form for each c
 def fit_law(codes, freqs, base=BASE_UNITS):
-    """Least squares of log f over c, with F in closed form for each c."""
     codes = np.asarray(codes, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
     if len(codes) != len(freqs) or len(set(codes.tolist())) < 2:
@@ -82,7 +80,6 @@ def fit_ranges(rows, codes, base=BASE_UNITS):
 
 
 def check_errors(rows, fitted, codes, base=BASE_UNITS):
-    """Model error against the transistors at each code of each range, and the worst one."""
     checks = []
     for range_hi in RANGES:
         for code, freq in zip(codes, frequencies(rows, range_hi, codes)):
@@ -92,15 +89,14 @@ def check_errors(rows, fitted, codes, base=BASE_UNITS):
 
 
 def search_errors(results):
-    """Error of each search result (range_hi, target, code, freq, ...) and the worst one."""
     if not results:
         raise MeasureError("no search result")
     errors = [error_pct(result[3], result[1]) for result in results]
     return errors, max(errors)
 
 
+# halfway between the frequencies of the two codes around near
 def midway_target(full, c, near, base=BASE_UNITS):
-    """Frequency halfway between the two codes whose frequencies bracket near."""
     table = law(np.arange(FULL_CODE + 1), full, c, base)
     code = int(np.searchsorted(table, near, side="right")) - 1
     if not 0 <= code < FULL_CODE:
@@ -168,6 +164,10 @@ def frequencies(rows, range_hi, codes):
 
 # start-up envelope
 
+# shortfall = 1 - amplitude / final = (1 - start) exp(-n / tau)
+# the loop overshoots and rings for a few cycles, which this form cannot follow, so every
+# cycle before the final window is fitted and the start is held between 0 and 1; a few
+# percent of overshoot otherwise turns the fit into a step from a negative start
 def envelope_misfit(cycles, shortfall, tau):
     decay = np.exp(-cycles / tau)
     scale = min(max(np.dot(shortfall, decay) / np.dot(decay, decay), 0.0), 1.0)
@@ -175,14 +175,6 @@ def envelope_misfit(cycles, shortfall, tau):
 
 
 def fit_envelope(cycles, shortfall):
-    """Starting share and time constant of 1 - (1 - start) exp(-n / tau), least squares.
-
-    The shortfall is 1 - amplitude / final after n cycles. The loop overshoots and rings
-    for a few cycles, which this form cannot follow, so every cycle before the final
-    window is fitted rather than the first few alone, and the start is held between 0
-    and 1, because an overshoot of a few percent otherwise turns the fit into a step
-    from a negative start.
-    """
     cycles = np.asarray(cycles, dtype=float)
     shortfall = np.asarray(shortfall, dtype=float)
     if len(cycles) < 2 or len(cycles) != len(shortfall):
@@ -200,11 +192,6 @@ def fit_envelope(cycles, shortfall):
 
 
 def measure_envelope(wave, enable, first, last):
-    """Final amplitude, starting share and time constant (cycles) of the in-phase envelope.
-
-    The envelope is amp (1 - (1 - start) exp(-n / tau)) after n cycles from enable, and
-    the peak to peak of each cycle is taken at its middle.
-    """
     t, vi = wave["time"], wave["vi"]
     if not t[0] <= enable < t[-1]:
         raise MeasureError(f"enable time {enable:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
@@ -219,6 +206,7 @@ def measure_envelope(wave, enable, first, last):
     if final <= measure.HYSTERESIS_FLOOR:
         raise MeasureError("vi has no final amplitude")
 
+    # each cycle's peak to peak stands at its middle
     shortfall = 1.0 - amplitude[:first] / final
     start, tau = fit_envelope(np.arange(first) + 0.5, shortfall)
     return {
