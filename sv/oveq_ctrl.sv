@@ -45,31 +45,32 @@ module oveq_ctrl #(
 
   // slicer-domain counter
   // the window request is resynchronised here, because a trial code can run the slicer faster
-  // than the reference clock; active mirrors the request and returns as the closed flag
+  // than the reference clock; the resynchronised request itself goes back as the acknowledge,
+  // so a close costs two slicer periods and a slicer down to about f_ref / 31 beats the timeout
   logic                  request;
   logic                  request_meta, request_slc;
-  logic                  active;
+  logic                  request_last;
   logic [COUNT_BITS-1:0] count;
 
   always_ff @(posedge slicer_clk or negedge slc_rst_n)
     if (!slc_rst_n) begin
       request_meta <= 1'b0;
       request_slc <= 1'b0;
-      active <= 1'b0;
+      request_last <= 1'b0;
       count <= '0;
     end else begin
       {request_slc, request_meta} <= {request_meta, request};
-      active <= request_slc;
-      if (request_slc && !active) count <= 1;
+      request_last <= request_slc;
+      if (request_slc && !request_last) count <= 1;
       else if (request_slc && count != '1) count <= count + 1'b1;
     end
 
-  // acknowledge back in the reference domain
+  // acknowledge back in the reference domain; count is still from the edge that dropped it
   logic active_meta, active_ref;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) {active_ref, active_meta} <= 2'b00;
-    else {active_ref, active_meta} <= {active_meta, active};
+    else {active_ref, active_meta} <= {active_meta, request_slc};
 
   // ovr resynchronised for the sequencer; the code multiplexer follows the pin directly
   logic ovr_meta, ovr_ref;
