@@ -1,5 +1,4 @@
 #!/bin/bash
-# search logic bench around the model, and the reset test on the RTL and the synthesised netlist
 set -u
 
 root=$(pwd)
@@ -15,7 +14,7 @@ fail() {
   exit 1
 }
 
-# one simulation into its log; a crash, the cycle limit or a missing figure fails the bench
+# one simulation into its log, failing on a crash, the cycle limit or a missing figure
 simulate() {
   local log=$1 figure=$2
   shift 2

@@ -101,7 +101,6 @@ module logic_tb;
   // checks on done, the slicer and the code while en is high
   int         done_rises = 0;
   logic [7:0] code_at_done;
-  logic       searching = 1'b0;
 
   always @(posedge done)
     if (en) begin
@@ -126,35 +125,44 @@ module logic_tb;
       if (done !== 1'b1 && slicer_on !== 1'b1) fail("slicer off during the search", "");
     end
 
-  // first decision: two successive non-silent counts at code 128 within one of each other
-  int   first_counts[$];
-  int   last;
-  logic first_step = 1'b0;
-  int   cut_windows = 0;
+  // decisions after enable or silence take two counts within one of each other
+  int         fresh_counts[$];
+  int         last;
+  logic       fresh = 1'b0;
+  logic [7:0] code_armed;
+  int         cut_windows = 0;
 
-  always @(posedge en or negedge ovr) begin
-    first_counts.delete();
-    first_step = 1'b1;
+  function automatic void arm(input logic [7:0] code);
+    fresh_counts.delete();
+    fresh = 1'b1;
+    code_armed = code;
+  endfunction
+
+  always @(posedge en) arm(8'd128);
+
+  always @(negedge ovr) begin
+    wait_cycles(4);
+    arm(8'd128);
   end
 
   always @(negedge clk_ref) begin
     if (decide) begin
       window_reads++;
-      if (first_step && dut.window_count >= MIN_COUNT) first_counts.push_back(dut.window_count);
+      if (fresh && dut.window_count >= MIN_COUNT) fresh_counts.push_back(dut.window_count);
     end
-    if (en && !ovr && first_step && code_dac != 8'd128) begin
-      first_step = 1'b0;
-      $write("  counts at code 128:");
-      foreach (first_counts[i]) $write(" %0d", first_counts[i]);
+    if (en && !ovr && fresh && (code_dac != code_armed || done === 1'b1)) begin
+      fresh = 1'b0;
+      $write("  counts before the decision at code %0d:", code_armed);
+      foreach (fresh_counts[i]) $write(" %0d", fresh_counts[i]);
       $write("\n");
-      last = first_counts.size() - 1;
-      if (last >= 1 && first_counts[0] < first_counts[last] - 1) cut_windows++;
+      last = fresh_counts.size() - 1;
+      if (last >= 1 && fresh_counts[0] < fresh_counts[last] - 1) cut_windows++;
       if (last < 1)
-        fail("first decision before two counts", $sformatf("%0d counts", last + 1));
-      else if (first_counts[last] - first_counts[last - 1] > 1
-               || first_counts[last - 1] - first_counts[last] > 1)
-        fail("first decision on counts that disagree",
-             $sformatf("%0d then %0d", first_counts[last - 1], first_counts[last]));
+        fail("decision before two counts", $sformatf("%0d counts", last + 1));
+      else if (fresh_counts[last] - fresh_counts[last - 1] > 1
+               || fresh_counts[last - 1] - fresh_counts[last] > 1)
+        fail("decision on counts that disagree",
+             $sformatf("%0d then %0d", fresh_counts[last - 1], fresh_counts[last]));
     end
   end
 
@@ -178,11 +186,11 @@ module logic_tb;
     error_pct = 100.0 * (ideal_count(high, result) - TARGET) / TARGET;
     $display("  range %0d, target %.1f Hz: code %0d (nearest %0d), error %.2f %%",
              high, f_ref / 8.0, result, best, error_pct);
-    if (result != best) begin
-      if (result - best > 1 || best - result > 1 || distance(high, result) - distance(high, best) > 1.0)
-        fail("final code", $sformatf("code %0d, nearest %0d, counts %.2f and %.2f", result, best,
-             ideal_count(high, result), ideal_count(high, best)));
-    end
+    if (result != best
+        && (result - best > 1 || best - result > 1
+            || distance(high, result) - distance(high, best) > 1.0))
+      fail("final code", $sformatf("code %0d, nearest %0d, counts %.2f and %.2f", result, best,
+           ideal_count(high, result), ideal_count(high, best)));
   endtask
 
   task automatic wait_done(output bit finished);
@@ -221,17 +229,23 @@ module logic_tb;
     en = 1'b0;
   endtask
 
-  // no oscillation over a count of windows: done low, code held at 128
-  task automatic expect_silent(input int windows);
-    int closes;
+  // silent windows hold the search
+  task automatic expect_silent(input int windows, input logic [7:0] code);
+    int   closes, count;
+    logic request_last;
     closes = 0;
-    while (closes < windows) begin
-      @(negedge dut.request);
-      closes++;
+    count = 0;
+    request_last = dut.request;
+    while (closes < windows && count < 2 * windows * STEP_CYCLES) begin
+      @(negedge clk_ref);
+      count++;
+      if (request_last && !dut.request) closes++;
+      request_last = dut.request;
     end
+    if (closes < windows) fail("silent windows not repeated", $sformatf("%0d windows", closes));
     wait_cycles(STEP_CYCLES);
     if (done !== 1'b0) fail("done on a silent oscillator", $sformatf("done %b", done));
-    if (code_dac !== 8'd128) fail("code moved on silent windows", $sformatf("code %0d", code_dac));
+    if (code_dac !== code) fail("code moved on silent windows", $sformatf("code %0d", code_dac));
     if (slicer_on !== 1'b1) fail("slicer off on silent windows", "");
   endtask
 
@@ -283,7 +297,7 @@ module logic_tb;
     wait_cycles(4);
   endtask
 
-  // override: the code follows the pins, slicer off, done low
+  // override
   task automatic override_case;
     int count;
     begin_case("override");
@@ -298,7 +312,8 @@ module logic_tb;
       count = 1 + $unsigned($random(seed)) % 300;
       repeat (count) begin
         #1;
-        if (code_dac !== code_pin) fail("code not from the pins", $sformatf("%0d for %0d", code_dac, code_pin));
+        if (code_dac !== code_pin)
+          fail("code not from the pins", $sformatf("%0d for %0d", code_dac, code_pin));
         if (slicer_on !== 1'b0) fail("slicer on in override", "");
         if (done !== 1'b0) fail("done in override", "");
         @(negedge clk_ref);
@@ -309,7 +324,8 @@ module logic_tb;
     en = 1'b1;
     wait_cycles(3 * STEP_CYCLES);
     if (code_dac !== code_pin || slicer_on !== 1'b0 || done !== 1'b0)
-      fail("override from enable", $sformatf("code %0d slicer_on %b done %b", code_dac, slicer_on, done));
+      fail("override from enable",
+           $sformatf("code %0d slicer_on %b done %b", code_dac, slicer_on, done));
 
     // back to the search
     ovr = 1'b0;
@@ -331,24 +347,9 @@ module logic_tb;
     f0_high = model.frequency(1'b1, 8'd0);
     f255_high = model.frequency(1'b1, 8'd255);
 
-    // en high from time zero with no oscillation, then the oscillator starts
-    begin_case("en high from time zero");
-    set_target(50.0e3);
-    gate_open = 1'b0;
-    #0 en = 1'b0;
-    #1 en = 1'b1;
     if (late_wake) begin
+      // slicer that wakes late
       $display("slicer wake-up %.1f us", model.wake_s * 1.0e6);
-    end else begin
-      expect_silent(SILENT_WINDOWS);
-      gate_open = 1'b1;
-      finish_search(1'b0);
-    end
-    en = 1'b0;
-    gate_open = 1'b1;
-
-    if (late_wake) begin
-      // slicer that wakes late: the first decision waits for two agreeing counts at 128
       search("late wake, 50 kHz", 1'b0, 50.0e3);
       search("late wake, 20 kHz", 1'b0, 20.0e3);
       search("late wake, 150 kHz", 1'b0, 150.0e3);
@@ -356,6 +357,18 @@ module logic_tb;
       search("late wake, 1 MHz", 1'b1, 1.0e6);
       if (cut_windows == 0) fail("no window cut short by the wake-up", "");
     end else begin
+      // en high from time zero with no oscillation, then the oscillator starts
+      // the flip-flops take their reset from the fall of en, so en is low for 1 ns at time zero
+      begin_case("en high from time zero");
+      set_target(50.0e3);
+      gate_open = 1'b0;
+      #0 en = 1'b0;
+      #1 en = 1'b1;
+      expect_silent(SILENT_WINDOWS, 8'd128);
+      gate_open = 1'b1;
+      finish_search(1'b0);
+      en = 1'b0;
+
       // targets over both ranges
       search("low range, code 0", 1'b0, f0_low);
       search("low range, 20 kHz", 1'b0, 20.0e3);
@@ -393,17 +406,39 @@ module logic_tb;
       set_target(120.0e3);
       gate_open = 1'b0;
       restart(1'b0);
-      expect_silent(3);
+      expect_silent(3, 8'd128);
       gate_open = 1'b1;
       finish_search(1'b0);
       en = 1'b0;
 
-      // iref at zero: never oscillates
+      // silent for three windows in the middle of the search, back in the middle of a window
+      begin_case("silent windows during the search");
+      set_target(80.0e3);
+      restart(1'b0);
+      begin
+        int         start_reads;
+        logic [7:0] code_silent;
+        start_reads = window_reads;
+        while (window_reads - start_reads < 2) @(negedge clk_ref);
+        wait_cycles(2);
+        gate_open = 1'b0;
+        code_silent = code_dac;
+        expect_silent(3, code_silent);
+        @(posedge dut.request);
+        wait_cycles(900);
+        if (code_dac !== code_silent) fail("code moved on silent windows", "");
+        gate_open = 1'b1;
+        arm(code_dac);
+        finish_search(1'b0);
+        en = 1'b0;
+      end
+
+      // iref at zero, never oscillates
       begin_case("iref at zero");
       set_target(700.0e3);
       gate_open = 1'b0;
       restart(1'b1);
-      expect_silent(SILENT_WINDOWS);
+      expect_silent(SILENT_WINDOWS, 8'd128);
       en = 1'b0;
       gate_open = 1'b1;
 

@@ -29,24 +29,24 @@ module oveq_ctrl #(
     FINISHED
   } state_t;
 
-  // reference-domain reset, asserted by en low and released on the clock
+  // reference reset synchroniser
   logic ref_rst_meta, ref_rst_n;
 
   always_ff @(posedge clk_ref or negedge en)
     if (!en) {ref_rst_n, ref_rst_meta} <= 2'b00;
     else {ref_rst_n, ref_rst_meta} <= {ref_rst_meta, 1'b1};
 
-  // slicer-domain reset, same source
+  // slicer reset synchroniser
   logic slc_rst_meta, slc_rst_n;
 
   always_ff @(posedge slicer_clk or negedge en)
     if (!en) {slc_rst_n, slc_rst_meta} <= 2'b00;
     else {slc_rst_n, slc_rst_meta} <= {slc_rst_meta, 1'b1};
 
-  // slicer-domain counter
-  // the window request is resynchronised here, because a trial code can run the slicer faster
-  // than the reference clock; the resynchronised request itself goes back as the acknowledge,
-  // so a close costs two slicer periods and a slicer down to about f_ref / 31 beats the timeout
+  // slicer-domain window count
+  // the count lives here because a trial code can run the slicer faster than the reference
+  // clock, and the resynchronised request returns as the acknowledge, so that a close takes at
+  // most two slicer periods and a slicer down to about f_ref / 31 answers within the timeout
   logic                  request;
   logic                  request_meta, request_slc;
   logic                  request_last;
@@ -65,14 +65,15 @@ module oveq_ctrl #(
       else if (request_slc && count != '1) count <= count + 1'b1;
     end
 
-  // acknowledge back in the reference domain; count is still from the edge that dropped it
+  // acknowledge into the reference domain
+  // count stops on the slicer edge that drops request_slc, so it is steady once active_ref falls
   logic active_meta, active_ref;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) {active_ref, active_meta} <= 2'b00;
     else {active_ref, active_meta} <= {active_meta, request_slc};
 
-  // ovr resynchronised for the sequencer; the code multiplexer follows the pin directly
+  // ovr for the sequencer
   logic ovr_meta, ovr_ref;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
@@ -85,9 +86,9 @@ module oveq_ctrl #(
   logic [7:0]            code_trial;
   logic [7:0]            code_kept;
   logic [7:0]            bit_mask;
-  logic                  first_pending;
-  logic                  first_valid;
-  logic [COUNT_BITS-1:0] first_count;
+  logic                  confirm;
+  logic                  previous_valid;
+  logic [COUNT_BITS-1:0] previous_count;
   logic                  neighbour_step;
   logic [COUNT_BITS-1:0] kept_count;
   logic                  seen_active;
@@ -102,13 +103,15 @@ module oveq_ctrl #(
     return (a > b) ? a - b : b - a;
   endfunction
 
-  // next code of the binary search once the trial's count is known
+  // binary step
   logic [7:0] code_next;
   logic       slower;
+  logic       agreed;
 
   assign slower = window_count > TARGET;
   assign code_next = slower ? (code_trial & ~bit_mask) | (bit_mask >> 1)
                             : code_trial | (bit_mask >> 1);
+  assign agreed = previous_valid && distance_pair(previous_count, window_count) <= 1;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -118,9 +121,9 @@ module oveq_ctrl #(
       code_trial <= 8'd128;
       code_kept <= 8'd128;
       bit_mask <= 8'd128;
-      first_pending <= 1'b1;
-      first_valid <= 1'b0;
-      first_count <= '0;
+      confirm <= 1'b1;
+      previous_valid <= 1'b0;
+      previous_count <= '0;
       neighbour_step <= 1'b0;
       kept_count <= '0;
       seen_active <= 1'b0;
@@ -135,14 +138,14 @@ module oveq_ctrl #(
         IDLE: begin
           code_trial <= 8'd128;
           bit_mask <= 8'd128;
-          first_pending <= 1'b1;
-          first_valid <= 1'b0;
+          confirm <= 1'b1;
+          previous_valid <= 1'b0;
           neighbour_step <= 1'b0;
           timer <= '0;
           state <= SETTLE_WAIT;
         end
 
-        // wait after a code change, and for the previous handshake to finish
+        // settle, and let the last close finish
         SETTLE_WAIT: begin
           if (timer < SETTLE) timer <= timer + 1'b1;
           else if (!active_ref) begin
@@ -164,7 +167,7 @@ module oveq_ctrl #(
           end
         end
 
-        // the count is read only once the slicer domain has closed, or the window is silent
+        // read the count once the slicer domain has closed
         CLOSE_WAIT: begin
           if (active_ref) seen_active <= 1'b1;
           if (!active_ref && seen_active) begin
@@ -174,41 +177,42 @@ module oveq_ctrl #(
           end else if (timer < TIMEOUT) timer <= timer + 1'b1;
           else begin
             timer <= '0;
+            confirm <= 1'b1;
+            previous_valid <= 1'b0;
             state <= SETTLE_WAIT;
           end
         end
 
+        // the slicer biases itself after enable, and a window that follows silence can be cut
+        // short, so the next decision waits for two successive counts within one of each other
         DECIDE: begin
           timer <= '0;
+          state <= SETTLE_WAIT;
           if (window_count < MIN_COUNT) begin
-            state <= SETTLE_WAIT;
-          end else if (first_pending) begin
-            // the first decision waits until two successive counts at code 128 agree within one
-            first_valid <= 1'b1;
-            first_count <= window_count;
-            if (first_valid && distance_pair(first_count, window_count) <= 1) begin
-              first_pending <= 1'b0;
+            confirm <= 1'b1;
+            previous_valid <= 1'b0;
+          end else if (confirm && !agreed) begin
+            previous_valid <= 1'b1;
+            previous_count <= window_count;
+          end else begin
+            confirm <= 1'b0;
+            previous_valid <= 1'b0;
+            if (bit_mask != 0) begin
               code_trial <= code_next;
               bit_mask <= bit_mask >> 1;
+            end else if (!neighbour_step) begin
+              // upper neighbour, clamped at 255
+              code_kept <= code_trial;
+              kept_count <= window_count;
+              if (code_trial == 8'd255) state <= FINISHED;
+              else begin
+                neighbour_step <= 1'b1;
+                code_trial <= code_trial + 1'b1;
+              end
+            end else begin
+              if (distance(window_count) >= distance(kept_count)) code_trial <= code_kept;
+              state <= FINISHED;
             end
-            state <= SETTLE_WAIT;
-          end else if (bit_mask != 0) begin
-            code_trial <= code_next;
-            bit_mask <= bit_mask >> 1;
-            state <= SETTLE_WAIT;
-          end else if (!neighbour_step) begin
-            // the binary steps end here with code_trial as the result; try its upper neighbour
-            code_kept <= code_trial;
-            kept_count <= window_count;
-            if (code_trial == 8'd255) state <= FINISHED;
-            else begin
-              neighbour_step <= 1'b1;
-              code_trial <= code_trial + 1'b1;
-              state <= SETTLE_WAIT;
-            end
-          end else begin
-            if (distance(window_count) >= distance(kept_count)) code_trial <= code_kept;
-            state <= FINISHED;
           end
         end
 
