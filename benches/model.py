@@ -250,8 +250,8 @@ def main():
 
     # fit and check
     fitted = fit.fit_ranges(rows, FIT_CODES)
-    for range_hi, (full, c) in fitted.items():
-        print(f"fit range {range_hi}: F {full / 1e3:.4f} kHz, c {c:.5f}, base {fit.BASE_UNITS:g}")
+    for range_hi, (full, c, base) in fitted.items():
+        print(f"fit range {range_hi}: F {full / 1e3:.4f} kHz, c {c:.5f}, base {base:.4f}")
     fits, _ = fit.check_errors(rows, fitted, FIT_CODES)
     checks, freq_err_pct = fit.check_errors(rows, fitted, CHECK_CODES)
     for role, table in (("fit", fits), ("check", checks)):
@@ -271,7 +271,7 @@ def main():
     plusargs = [
         f"+f_full_low={fitted[0][0]:.9g}", f"+c_low={fitted[0][1]:.9g}",
         f"+f_full_high={fitted[1][0]:.9g}", f"+c_high={fitted[1][1]:.9g}",
-        f"+base_units={fit.BASE_UNITS:.9g}",
+        f"+base_low={fitted[0][2]:.9g}", f"+base_high={fitted[1][2]:.9g}",
         f"+amp_mvpp={envelope['amp_mvpp']:.9g}",
         f"+start_fraction={envelope['start_fraction']:.9g}",
         f"+tau_cycles={envelope['tau_cycles']:.9g}",
@@ -279,6 +279,11 @@ def main():
         f"+wake_s={edge_us * 1e-6:.9g}",
     ]
     (Path(folder) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n", encoding="ascii")
+
+    # fitted law at every code, for the datasheet's curve
+    fit.write_record(Path(folder) / "model_curve.txt",
+                     [(range_hi, code, float(fit.law(code, *fitted[range_hi])))
+                      for range_hi in fit.RANGES for code in range(fit.FULL_CODE + 1)])
 
     # search with the logic
     results = search(folder, plusargs, fitted)

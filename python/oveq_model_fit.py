@@ -16,6 +16,9 @@ GOLDEN_STEPS = 80
 # time constants of the start-up envelope that the fit searches, in cycles
 TAU_GRID = np.geomspace(0.05, 200.0, 241)
 
+# effective base of the law, in DAC units
+BASE_GRID = np.linspace(2.0, 40.0, 153)
+
 
 # frequency law
 
@@ -52,14 +55,7 @@ def golden_minimum(cost, low, high):
 
 
 # least squares of log f, with F in closed form for each c
-def fit_law(codes, freqs, base=BASE_UNITS):
-    codes = np.asarray(codes, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    if len(codes) != len(freqs) or len(set(codes.tolist())) < 2:
-        raise MeasureError("the fit needs frequencies at two codes or more")
-    if np.any(~np.isfinite(freqs)) or np.any(freqs <= 0):
-        raise MeasureError("the fit needs positive, finite frequencies")
-
+def fit_shape(codes, freqs, base):
     costs = [log_misfit(codes, freqs, c, base)[0] for c in C_GRID]
     best = int(np.argmin(costs))
     low = C_GRID[max(best - 1, 0)]
@@ -67,23 +63,50 @@ def fit_law(codes, freqs, base=BASE_UNITS):
     c = golden_minimum(lambda value: log_misfit(codes, freqs, value, base)[0], low, high)
     if costs[best] < log_misfit(codes, freqs, c, base)[0]:
         c = C_GRID[best]
-    return log_misfit(codes, freqs, c, base)[1], float(c)
+    cost, full = log_misfit(codes, freqs, c, base)
+    return cost, full, float(c)
+
+
+# F, c and the effective base; the base is searched as well, because the DAC's base current
+# and the inverters' subthreshold slope put the law's zero a little below code -10
+def fit_law(codes, freqs, base=None):
+    codes = np.asarray(codes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if len(codes) != len(freqs) or len(set(codes.tolist())) < 2:
+        raise MeasureError("the fit needs frequencies at two codes or more")
+    if np.any(~np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise MeasureError("the fit needs positive, finite frequencies")
+    if base is not None:
+        _, full, c = fit_shape(codes, freqs, base)
+        return full, c, float(base)
+    if len(set(codes.tolist())) < 3:
+        raise MeasureError("the fit of the base needs frequencies at three codes or more")
+
+    costs = [fit_shape(codes, freqs, value)[0] for value in BASE_GRID]
+    best = int(np.argmin(costs))
+    low = BASE_GRID[max(best - 1, 0)]
+    high = BASE_GRID[min(best + 1, len(BASE_GRID) - 1)]
+    base = golden_minimum(lambda value: fit_shape(codes, freqs, value)[0], low, high)
+    if costs[best] < fit_shape(codes, freqs, base)[0]:
+        base = BASE_GRID[best]
+    _, full, c = fit_shape(codes, freqs, base)
+    return full, c, float(base)
 
 
 def error_pct(model, transistor):
     return 100.0 * abs(model - transistor) / transistor
 
 
-def fit_ranges(rows, codes, base=BASE_UNITS):
+def fit_ranges(rows, codes, base=None):
     return {range_hi: fit_law(codes, frequencies(rows, range_hi, codes), base)
             for range_hi in RANGES}
 
 
-def check_errors(rows, fitted, codes, base=BASE_UNITS):
+def check_errors(rows, fitted, codes):
     checks = []
     for range_hi in RANGES:
         for code, freq in zip(codes, frequencies(rows, range_hi, codes)):
-            model = float(law(code, *fitted[range_hi], base))
+            model = float(law(code, *fitted[range_hi]))
             checks.append((range_hi, code, freq, model, error_pct(model, freq)))
     return checks, max(check[-1] for check in checks)
 
@@ -96,7 +119,7 @@ def search_errors(results):
 
 
 # halfway between the frequencies of the two codes around near
-def midway_target(full, c, near, base=BASE_UNITS):
+def midway_target(full, c, base, near):
     table = law(np.arange(FULL_CODE + 1), full, c, base)
     code = int(np.searchsorted(table, near, side="right")) - 1
     if not 0 <= code < FULL_CODE:

@@ -49,8 +49,8 @@ def frequency_against_code(spec, output):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
     for folder in run_folders(spec, "model"):
         corner = corner_of(folder)
-        points = np.genfromtxt(folder / "transistor_points.csv", delimiter=",", names=True)
-        curve = np.genfromtxt(folder / "model_curve.csv", delimiter=",", names=True)
+        points = np.genfromtxt(folder / "frequencies.txt", names=True)
+        curve = np.genfromtxt(folder / "model_curve.txt", names=True)
         for range_hi, axis in enumerate(axes):
             chosen = points["range_hi"] == range_hi
             axis.plot(points["code"][chosen], points["freq_hz"][chosen] / 1e3, "o",

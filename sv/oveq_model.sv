@@ -16,7 +16,8 @@ module oveq_model (
   real c_low = 0.05;
   real f_full_high = 2.9e6;
   real c_high = 0.05;
-  real base_units = 10.0;
+  real base_low = 10.0;
+  real base_high = 10.0;
 
   // envelope from enable: amp (1 - (1 - start_fraction) exp(-n / tau_cycles)) after n cycles
   real amp_mvpp = 40.0;
@@ -32,7 +33,8 @@ module oveq_model (
     void'($value$plusargs("c_low=%f", c_low));
     void'($value$plusargs("f_full_high=%f", f_full_high));
     void'($value$plusargs("c_high=%f", c_high));
-    void'($value$plusargs("base_units=%f", base_units));
+    void'($value$plusargs("base_low=%f", base_low));
+    void'($value$plusargs("base_high=%f", base_high));
     void'($value$plusargs("amp_mvpp=%f", amp_mvpp));
     void'($value$plusargs("start_fraction=%f", start_fraction));
     void'($value$plusargs("tau_cycles=%f", tau_cycles));
@@ -45,10 +47,11 @@ module oveq_model (
   endfunction
 
   function automatic real frequency(input logic high, input logic [7:0] value);
-    real x, f_full, c;
-    x = (base_units + value) / (base_units + 255.0);
+    real x, f_full, c, base;
     f_full = high ? f_full_high : f_full_low;
     c = high ? c_high : c_low;
+    base = high ? base_high : base_low;
+    x = (base + value) / (base + 255.0);
     return f_full * x * g(c * x) / g(c);
   endfunction
 

@@ -14,12 +14,12 @@ import oveq_model_fit as fit  # noqa: E402
 from oveq_measure import MeasureError  # noqa: E402
 
 # the law behind tests/cases/model_record_exact.txt
-EXACT = {0: (290e3, 0.3), 1: (2.85e6, 0.35)}
+EXACT = {0: (290e3, 0.3, 10.0), 1: (2.85e6, 0.35, 10.0)}
 
 
-def law_rows(laws, codes, base=10.0):
+def law_rows(laws, codes):
     return [(range_hi, code, float(fit.law(code, full, c, base)))
-            for range_hi, (full, c) in laws.items() for code in codes]
+            for range_hi, (full, c, base) in laws.items() for code in codes]
 
 
 # frequency law
@@ -36,19 +36,35 @@ def test_law_compresses_towards_full_scale():
     assert per_unit[0] / per_unit[-1] == pytest.approx(fit.g(0.5 * 10 / 265) / fit.g(0.5), rel=1e-12)
 
 
-@pytest.mark.parametrize("full, c", [(290e3, 0.3), (2.85e6, 0.0), (14e3, 2.5), (600e3, 0.02)])
-def test_fit_recovers_exact_law(full, c):
+@pytest.mark.parametrize("full, c, base", [(290e3, 0.3, 10.0), (2.85e6, 0.0, 11.0), (14e3, 2.5, 10.0),
+                                           (600e3, 0.02, 8.5), (290e3, 0.5, 12.0)])
+def test_fit_recovers_exact_law(full, c, base):
     codes = [0, 64, 255]
-    fitted_full, fitted_c = fit.fit_law(codes, fit.law(np.array(codes), full, c))
-    assert fitted_full == pytest.approx(full, rel=1e-6)
-    assert fitted_c == pytest.approx(c, rel=1e-4, abs=1e-6)
+    fitted_full, fitted_c, fitted_base = fit.fit_law(codes, fit.law(np.array(codes), full, c, base))
+    assert fitted_full == pytest.approx(full, rel=1e-5)
+    assert fitted_c == pytest.approx(c, rel=2e-3, abs=2e-4)
+    assert fitted_base == pytest.approx(base, rel=2e-3)
+    checks = fit.law(np.array([16, 128, 224]), fitted_full, fitted_c, fitted_base)
+    assert checks == pytest.approx(fit.law(np.array([16, 128, 224]), full, c, base), rel=1e-5)
+
+
+def test_fit_with_a_given_base_keeps_it():
+    codes = np.array([0, 64, 255])
+    full, c, base = fit.fit_law(codes, fit.law(codes, 290e3, 0.3, 10.0), base=10.0)
+    assert (full, c, base) == pytest.approx((290e3, 0.3, 10.0), rel=1e-4)
+
+
+def test_base_fit_refuses_two_codes():
+    with pytest.raises(MeasureError, match="three codes"):
+        fit.fit_law([0, 255], [14e3, 290e3])
 
 
 def test_fit_follows_a_factor_of_two():
     codes = np.array([0, 64, 255])
     freqs = fit.law(codes, 290e3, 0.3)
-    full, c = fit.fit_law(codes, freqs)
-    doubled_full, doubled_c = fit.fit_law(codes, 2 * freqs)
+    full, c, base = fit.fit_law(codes, freqs)
+    doubled_full, doubled_c, doubled_base = fit.fit_law(codes, 2 * freqs)
+    assert doubled_base == pytest.approx(base, rel=1e-4)
     assert doubled_full == pytest.approx(2 * full, rel=1e-6)
     assert doubled_c == pytest.approx(c, rel=1e-4)
 
@@ -68,9 +84,10 @@ def test_fit_refuses_non_positive_frequency():
 def test_exact_record_fits_and_checks():
     rows = fit.read_record(CASES / "model_record_exact.txt")
     fitted = fit.fit_ranges(rows, [0, 64, 255])
-    for range_hi, (full, c) in EXACT.items():
-        assert fitted[range_hi][0] == pytest.approx(full, rel=1e-6)
-        assert fitted[range_hi][1] == pytest.approx(c, rel=1e-4)
+    for range_hi, (full, c, base) in EXACT.items():
+        assert fitted[range_hi][0] == pytest.approx(full, rel=1e-5)
+        assert fitted[range_hi][1] == pytest.approx(c, rel=2e-3)
+        assert fitted[range_hi][2] == pytest.approx(base, rel=2e-3)
     checks, worst = fit.check_errors(rows, fitted, [16, 128, 224])
     assert len(checks) == 6
     assert worst < 1e-4
@@ -219,7 +236,7 @@ def run_model(tmp_path, *plusargs, **settings):
 
 
 FITTED = ["+f_full_low=301e3", "+c_low=0.41", "+f_full_high=2.77e6", "+c_high=0.27",
-          "+base_units=10", "+wake_s=1.5e-6", "+amp_mvpp=31", "+start_fraction=0.4",
+          "+base_low=10", "+base_high=10", "+wake_s=1.5e-6", "+amp_mvpp=31", "+start_fraction=0.4",
           "+tau_cycles=3"]
 
 
