@@ -3,10 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: run test unit signoff pending layout layout-png cosim gm-over-i crossings loop-step clean
+.PHONY: run test unit signoff pending layout layout-png cosim datasheet gm-over-i crossings loop-step clean
 
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
-run:
+run: layout
 	signoff sim signoff/oveq.toml midband --corner tt --at range_hi=0,1
 	$(PYTHON) python/plot_outputs.py build/signoff/oveq.sim.midband/spec/midband build/midband_outputs.png
 
@@ -53,6 +53,11 @@ crossings:
 # amplitude loop response to a 10 % step of iref, plotted to doc/iref_step.png, outside CI
 loop-step:
 	benches/loop_step.sh
+
+# datasheet table and plots from the last signoff run of signoff/oveq.toml
+datasheet:
+	$(PYTHON) python/datasheet_table.py
+	$(PYTHON) python/plot_datasheet.py
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -155,6 +155,10 @@ def run_ngspice(folder, name, text):
     output = log.read_text(errors="replace")
     failed = [line for line in output.splitlines()
               if re.search(r"\berror\b|failed|aborted|too small", line, re.I)]
+
+    # a homotopy step that fails is no failure when a later one finds the operating point
+    if re.search(r"^Note: (True gmin|Source) stepping completed", output, re.M | re.I):
+        failed = [line for line in failed if not re.search(r"stepping failed", line, re.I)]
     if result.returncode != 0 or failed:
         detail = failed[0].strip() if failed else f"exit {result.returncode}"
         raise BenchError(f"ngspice run {name} failed: {detail} (see {log})")

@@ -627,3 +627,73 @@ The cut was not merged, because it trades the amplitude rows for the THD, settli
 rows. The amplitude rows stay open with the figures of the present detector. A filter of the
 proportional path at twice f0 and a faster start of the IREF copy are the next steps for this
 detector.
+
+Search logic: slow trial codes taken as silent
+----------------------------------------------
+
+In the first cut of ``oveq_ctrl`` the acknowledge of a window came from a third slicer flip-flop,
+so a close took up to three slicer periods against the timeout of 64 reference cycles. A slicer
+slower than about f_ref / 21 sometimes timed out, and one slower than f_ref / 31 always did, so
+with a target of 2.5 times f(255) in the low range every window at code 128 was taken as silent and
+done never rose (logic bench, and the search testbench of the model bench at 600 kHz). The
+resynchronised request now returns as the acknowledge and the count stops on the same edge, so a
+close takes at most two slicer periods. Targets of 2.5 and 3 times f(255) now end at code 255. A
+target of 4 times f(255) still never ends, far outside both ranges.
+
+Search logic: decision on a window cut short
+--------------------------------------------
+
+Only the first decision waited for two agreeing counts. With the model silent for three windows at
+code 64 and the oscillation back 900 cycles into the next window, that window counted 151 against
+268, and the search ended at code 64 against the nearest code 61 (4.6 %, logic bench). Every
+decision that follows a silent window now waits for two successive counts within one of each
+other, as the first decision does.
+
+Top level: Icarus through d_cosim runs once
+-------------------------------------------
+
+The search logic first joined the top level as an Icarus model in ``d_cosim``. A second ``tran`` in
+the same ngspice session found no ports in the model ("mismatched XSPICE/co-simulator input counts:
+12/0") and held every output at 0, which breaks the benches that search a code over several runs.
+The logic is now compiled by Verilator (``ngspice vlnggen``, ``make cosim``) behind a wrapper with
+one input and one output vector, and reruns correctly.
+
+Top level: d_cosim outputs before the first input event
+-------------------------------------------------------
+
+The cosimulated logic drives its outputs only after the first change of one of its inputs, and not
+in the operating point, so a bench with a solved operating point and static pins starts with the
+DAC at code 0 and moves to its code at the first input edge, after which the bias has to settle
+again. The benches therefore drive ``oveq_analog``, the analog part of the top level, with the code
+on its DAC inputs and the slicer gate from the bench. The ``powerup`` bench ramps every pin from
+0 V with no operating point, so the logic sees its inputs change during the ramp, and runs the
+whole top level with the logic. At code 255 in the low range it gives 292.2 kHz and 2 cycles to the
+final amplitude (``signoff sim signoff/oveq.toml powerup --corner tt --at code=255 --at
+range_hi=0``, extracted core), the frequency of code 255 in the other benches.
+
+Model fit with a fixed base
+---------------------------
+
+With the law's base held at the DAC's 10 units, the fit through codes 0, 64 and 255 missed the
+check codes by up to 2.67 % at tt (limit 3), 2.58 % at slow and 2.63 % at fast (``model`` bench,
+extracted core), because the measured f / (10 + code) falls more slowly than the law gives. The
+effective base is now fitted per range together with F and c, exactly through the three fitting
+codes. It comes out near 11.2 units at tt, and the worst check error falls to 1.72 %.
+
+Model bench: envelope and slicer runs
+-------------------------------------
+
+The first envelope fit of the start-up run gave a start of -4904 and a time constant of 0.05
+cycles at slow, because the start-up finishes in one or two cycles and then overshoots by 6 % (tt)
+to 16 % (slow). The fit now takes least squares over the 60 cycles before the final window with the
+start held between 0 and 1, so at slow it reads a start of 0. In the slicer run of the same bench,
+``.meas`` lines together with a ``.control`` run printed every measure twice and the second pass
+read "failed". The measures are now taken with ``meas`` inside the control section.
+
+Planted circuit fault absorbed by the fit
+-----------------------------------------
+
+Bit 5 of the rail DAC drawn with half its units lowered the model's check error from 2.67 % to
+2.07 %, because it moves code 255, a fitting code, and c absorbed it. Bit 4 with the units of bit 3
+leaves codes 0 and 64 as they are and moves check code 16, where the model then misses by 41.6 %
+(``dac_bit4_half``).

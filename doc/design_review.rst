@@ -69,12 +69,18 @@ Findings of the first review
      - Reading the slicer count at the window close misses edges and can tear.
      - medium
      - Closed flag returned through two reference flip-flops, 64-cycle timeout, 2048-cycle window.
-     - Logic not built yet; listed as pending (``logic``).
+       The resynchronised request itself returns as the flag, so a close takes at most two slicer
+       periods.
+     - ``logic_bench``: window counts at slicer-to-reference ratios from 1/16 to 24 at random
+       phase, each within one of the ideal count; ``search`` at targets midway between two codes
+       near 20 kHz and 200 kHz.
    * - DR8
      - A silent oscillator during the search latches a wrong code.
      - medium
      - Silent windows repeat their step; the upper neighbour is clamped at 255.
-     - Logic not built yet; listed as pending (``logic``).
+     - ``logic_bench``: the model silent for the first three windows and in the middle of a
+       search, en high from time zero, iref at zero (no done over 12 windows), and targets above
+       f(255) and below f(0).
    * - DR9
      - The CI run was about 12,800 simulated cycles, 48 minutes on eight cores.
      - medium
@@ -124,8 +130,10 @@ Cases from the second review
        never recovered.
      - medium
      - The search repeats its first window at code 128 until two successive non-silent counts
-       agree within one, and the model carries the slicer's measured wake-up time.
-     - Logic and model not built yet; listed as pending (``logic``, ``model``).
+       agree within one, and the model carries the slicer's measured wake-up time. Every decision
+       after a silent window waits in the same way.
+     - ``logic_bench`` with a slicer that wakes 3 ms after enable; ``model`` takes the wake-up
+       time from a slicer run at its corner and runs the search with it (``search``).
 
 Repairs after the corner review
 -------------------------------

@@ -38,16 +38,20 @@ python3 -m pip install numpy pytest matplotlib && make run
 make test
 ```
 
-The first command runs the whole circuit at the typical corner at code 128 in each range. It prints
+The first command draws the Wien core and runs the analog part of the top level (every analog block
+as transistors, the core extracted) at the typical corner at code 128 in each range. It prints
 frequency, amplitudes, phase and THD, and writes the outputs to `build/midband_outputs.png`. The second
-runs the known-answer tests of the measurement code, builds the layout of the Wien core, then runs
+runs the known-answer tests of the measurement and fitting code, builds the layout of the Wien core
+and the cosimulated search logic, then runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the wall time.
 `.ci/run` runs the same test command. `make layout` alone writes `build/layout/wien_core.gds`,
-`make layout-png` renders it to `doc/wien_core_layout.png`, and `make gm-over-i` prints gm/I of the
-R2 devices on the schematic.
+`make layout-png` renders it to `doc/wien_core_layout.png`, `make cosim` compiles the search logic
+for ngspice with Verilator, `make datasheet` writes the datasheet's table and plots from the last
+`signoff run`, and `make gm-over-i` prints gm/I of the R2 devices on the schematic.
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice and the
-SKY130 kit under `$PDK_ROOT`. The last line of a `signoff run` is the verdict. Only `SIGNOFF PASS` is
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice,
+Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under
+`$PDK_ROOT`. The last line of a `signoff run` is the verdict. Only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists
 each row, part and planted fault that is not met or not built yet, with its reason.
 
@@ -163,27 +167,29 @@ Its midband bench (extracted core, every other block as schematic):
 | Pin | Direction | Function |
 | --- | --- | --- |
 | vdd, vss | supply | 1.7 V to 1.9 V |
-| en | input | low holds the network in a fixed imbalance and resets the amplitude integrator, high releases it. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 42 us at the latest (`signoff sim signoff/oveq.toml powerup_bias --corner X --at range_hi=0,1 --at code=0,255` at tt, slow and fast, extracted core) |
+| en | input | low holds the network in a fixed imbalance, resets the amplitude integrator and the search logic, high releases them. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 42 us at the latest (`powerup_bias` bench at tt, slow and fast, both ranges and code ends, extracted core) |
 | range | input | 0 selects 20 kHz to 200 kHz, 1 selects 200 kHz to 2 MHz; change it only while en is low |
-| code7 to code0 | input | bias code, used directly until the search logic exists |
-| ovr | input | 1 keeps the slicer off; 0 runs it while en is high |
+| code7 to code0 | input | bias code, on the DAC while ovr is high |
+| ovr | input | 1 puts code7 to code0 on the DAC and keeps the slicer off; 0 runs the search when en rises and puts its result on the DAC |
 | iref | input | 1 uA into the pin, the only bias reference |
-| clk_ref | input | reference clock for the search logic (not built yet, loaded by one gate) |
+| clk_ref | input | reference clock of the search, 8 times the target frequency, at most 16 MHz |
 | i_p, i_n | output | in-phase, nodes Y+ and Y- |
 | q_p, q_n | output | quadrature, nodes A+ and Y+ |
-| done | output | held low until the search logic exists |
+| done | output | search finished, code held, slicer off |
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| `spice/` | one hand-written subcircuit per block and the top level `oveq` |
-| `benches/` | ngspice testbenches, one per row group, and the shared drive and search parts |
-| `python/` | THD, phase, frequency and start-up measurement (`oveq_measure.py`) and the output plot |
+| `spice/` | one hand-written subcircuit per block, and the top level `oveq` with its analog part `oveq_analog` and the cosimulated logic `oveq_logic` |
+| `sv/` | the search logic `oveq_ctrl`, its wrapper for ngspice's `d_cosim`, and the real-number model `oveq_model` |
+| `flow/` | the stock OpenROAD flow of the search logic (`flow/run.sh`, configuration and constraints) |
+| `benches/` | ngspice testbenches, one per row group, the shared drive and search parts, the model's fitting bench (`model.py`), and the logic's testbenches (`logic.sh`) |
+| `python/` | THD, phase, frequency and start-up measurement (`oveq_measure.py`), the model fit (`oveq_model_fit.py`), and the plots and table of the datasheet |
 | `tests/` | known-answer tests of the measurement code, their input files, and planted faults |
 | `layout/` | the `klayout.db` script of the drawn Wien core and the script that renders it |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, design notes |
+| `doc/` | datasheet, design review table, design notes, and the plots |
 
 The design review of the plan and the cases found later are in `doc/design_review.rst`. Failures met
 while designing, with their causes and fixes, are in `doc/design_notes.rst`.
