@@ -197,7 +197,19 @@ from the logic.
 Rows still unmet
 ----------------
 
-RUNS_UNMET
+Three groups of rows are not met in that run, and ``signoff/pending`` keeps them with their
+figures.
+
+- amplitude_i and amplitude_q read 23.9 mVpp at the fast corner, code 0, low range, against 30 to
+  50 mVpp. The amplitude detector's set point moves by about a third between code 0 at fast and
+  code 255 at slow. Three recorded attempts at these rows are described in the design notes.
+- In the quadrature run, 4 of the 40 mismatch samples stop oscillating after their secant step,
+  so quadrature, quadrature_freq, quadrature_amplitude_i and quadrature_amplitude_q have no figure
+  for them. The other 36 samples lie between 87.2 deg and 92.6 deg with amplitudes of 16.0 mVpp to
+  42.6 mVpp, and one runs at 314.9 kHz.
+- At the crossing ff, 1.9 V, 0 C with high passives, outside the sign-off corners, the midband
+  amplitudes read 26.7 mVpp and 28.0 mVpp, and at sf, 1.7 V, 70 C the quadrature DC offset reads
+  4.01 mV against 4 mV (``make crossings``).
 
 Curves
 ------

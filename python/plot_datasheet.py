@@ -8,6 +8,7 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
@@ -60,6 +61,8 @@ def frequency_against_code(spec, output):
                       color=COLOURS.get(corner), linewidth=1, label=f"{corner} model")
     for range_hi, axis in enumerate(axes):
         axis.set_yscale("log")
+        axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+        axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         axis.set_xlabel("code")
         axis.set_ylabel("frequency (kHz)")
         axis.set_title(f"range {range_hi}")

@@ -57,67 +57,70 @@ each row, part and planted fault that is not met or not built yet, with its reas
 
 ## Results
 
-Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF OPEN). Every bench
-of that configuration simulates the extraction of the drawn Wien core (source "extracted core")
-with every other block as transistors from its schematic; the slicer bench holds the slicer alone,
-on its schematic. The slicer rows come from the `.ci/run` after the slicer's wake-up change, and
-the other rows from the full run before it. Each cell gives the range of the figure over the runs
-of that row (tt, or tt, slow and fast with their temperatures and codes). The model and logic rows have no bench yet. The
-reasons for every unmet row are in `signoff/pending`.
+Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF OPEN), the run that
+also made the datasheet's table and curves (`make datasheet`). Every transistor bench of that
+configuration simulates the extraction of the drawn Wien core with every other block as
+transistors from its schematic ("transistors, extracted core"); the slicer bench holds the slicer
+alone, on its schematic. The model rows come from the `model` bench, which fits the model to
+transistor runs of the same corner and runs the search logic with it in Icarus. Each cell gives the
+range of the figure over the runs of that row (tt, or tt, slow and fast with their temperatures,
+codes and mismatch samples). The table is printed by `python3 python/datasheet_table.py --markdown`.
+The reasons for every unmet row are in `signoff/pending`.
 
 | Row | Limit | tt | All corners | Status | Source |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | at most -28 dB | -61.01 to -52.33 | -61.01 to -52.33 | met | extracted core |
-| function | at most -28 dB | -61.01 to -52.33 | -64.87 to -51.00 | met | extracted core |
-| startup_cycles | at most 40 cycles | 2 to 9 | 1 to 12 | met | extracted core |
-| powerup_cycles | at most 40 cycles | 6 to 8 | 4 to 10 | met | extracted core |
-| amplitude_i | 30 to 50 mV | 27.32 to 36.36 | 23.85 to 37.54 | not met | extracted core |
-| amplitude_q | 30 to 50 mV | 27.73 to 38.33 | 23.88 to 39.30 | not met | extracted core |
-| amplitude_loop | at most 2 % | 0.0416 to 0.281 | 0.02 to 0.281 | met | extracted core |
-| coverage_low_code0 | at most 18 kHz | 12.79 to 14.57 | 11.02 to 17.07 | met | extracted core |
-| coverage_low_code255 | at least 220 kHz | 268.4 to 310.5 | 234.3 to 360.6 | met | extracted core |
-| coverage_high_code0 | at most 180 kHz | 125.6 to 143.4 | 109.3 to 166.1 | met | extracted core |
-| coverage_high_code255 | at least 2200 kHz | 2624 to 3044 | 2309 to 3500 | met | extracted core |
-| thd_20k | at most -28 dB | -57.56 | -60.16 to -57.56 | met | extracted core |
-| thd_20k_freq | 19 to 21 kHz | 20.23 | 19.45 to 20.52 | met | extracted core |
-| thd_2m | at most -28 dB | -52.37 | -54.32 to -50.97 | met | extracted core |
-| thd_2m_freq | 1900 to 2100 kHz | 2003 | 1998 to 2003 | met | extracted core |
-| thd_20k_stretch | at most -35 dB | -57.56 | -60.16 to -57.56 | met (stretch) | extracted core |
-| thd_2m_stretch | at most -35 dB | -52.37 | -54.32 to -50.97 | met (stretch) | extracted core |
-| quadrature | 87 to 93 deg |  |  | no figure | extracted core |
-| quadrature_freq | 190 to 210 kHz |  |  | no figure | extracted core |
-| power | at most 0.5 mW | 0.204 | 0.204 | met | extracted core |
-| replica_phase_margin | at least 45 deg | 72.08 to 77.25 | 71.04 to 77.74 | met | extracted core |
-| search | at most 5 % |  |  | no bench yet |  |
-| model_agreement | at most 3 % |  |  | no bench yet |  |
-| logic_bench | at most 0 checks |  |  | no bench yet |  |
-| logic_reset | at most 0 outputs |  |  | no bench yet |  |
-| flow_route | at most 0 violations |  |  | no bench yet |  |
-| flow_setup_slack | at least 0 ns |  |  | no bench yet |  |
-| flow_hold_slack | at least 0 ns |  |  | no bench yet |  |
-| quadrature_amplitude_i | 30 to 50 mV |  |  | no figure | extracted core |
-| quadrature_amplitude_q | 30 to 50 mV |  |  | no figure | extracted core |
-| powerup_settling | at most 70 us | 16.41 to 32.66 | 16.41 to 42.00 | met | extracted core |
-| slicer_shift | -0.3 to 0.3 % | 0.00061 to 0.0101 | 0.00061 to 0.0147 | met | extracted core |
-| slicer_edges | 0 to 0 edges | 0 | 0 | met | schematic |
-| slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | schematic |
-| slicer_off | at most 10 nA | 0.0575 | 0.0499 to 0.112 | met | schematic |
-| comp_loop_gain | at most -1 dB | -1.69 to -1.61 | -2.27 to -1.15 | met | extracted core |
-| midband_amplitude_i | 30 to 50 mV | 31.85 to 34.86 | 30.47 to 36.18 | met | extracted core |
-| midband_amplitude_q | 30 to 50 mV | 33.62 to 36.03 | 32.07 to 37.28 | met | extracted core |
-| dc_offset_i | -4 to 4 mV | -0.001 to -1.4e-05 | -0.0021 to -1.2e-05 | met | extracted core |
-| dc_offset_q | -4 to 4 mV | -0.475 to 1.17 | -0.475 to 2.17 | met | extracted core |
-| trim_centred | -80 to 80 % | -13.35 to 6.82 | -13.35 to 9.76 | met | extracted core |
+| function_tt | <= -28 dB | -61.01 to -52.33 | -61.01 to -52.33 | met | transistors, extracted core |
+| function | <= -28 dB | -61.01 to -52.33 | -64.88 to -51 | met | transistors, extracted core |
+| startup_cycles | <= 40 cycles | 2 to 9 | 1 to 12 | met | transistors, extracted core |
+| powerup_cycles | <= 40 cycles | 6 to 8 | 4 to 10 | met | transistors, extracted core |
+| amplitude_i | 30 to 50 mV | 27.32 to 36.36 | 23.87 to 37.54 | not met | transistors, extracted core |
+| amplitude_q | 30 to 50 mV | 27.73 to 38.33 | 23.9 to 39.3 | not met | transistors, extracted core |
+| amplitude_loop | <= 2 % | 0.0407 to 0.3158 | 0.0206 to 0.3158 | met | transistors, extracted core |
+| coverage_low_code0 | <= 18 kHz | 12.79 to 14.57 | 11.02 to 17.07 | met | transistors, extracted core |
+| coverage_low_code255 | >= 220 kHz | 268.4 to 310.5 | 234.3 to 360.6 | met | transistors, extracted core |
+| coverage_high_code0 | <= 180 kHz | 125.6 to 143.4 | 109.3 to 166.1 | met | transistors, extracted core |
+| coverage_high_code255 | >= 2200 kHz | 2624 to 3044 | 2309 to 3501 | met | transistors, extracted core |
+| thd_20k | <= -28 dB | -57.56 | -60.12 to -57.56 | met | transistors, extracted core |
+| thd_20k_freq | 19 to 21 kHz | 20.23 | 19.45 to 20.52 | met | transistors, extracted core |
+| thd_2m | <= -28 dB | -52.37 | -54.33 to -50.97 | met | transistors, extracted core |
+| thd_2m_freq | 1900 to 2100 kHz | 2003 | 1998 to 2003 | met | transistors, extracted core |
+| thd_20k_stretch | <= -35 dB | -57.56 | -60.12 to -57.56 | met (stretch) | transistors, extracted core |
+| thd_2m_stretch | <= -35 dB | -52.37 | -54.33 to -50.97 | met (stretch) | transistors, extracted core |
+| quadrature | 87 to 93 deg |  |  | no figure from some runs | transistors, extracted core |
+| quadrature_freq | 190 to 210 kHz |  |  | no figure from some runs | transistors, extracted core |
+| power | <= 0.5 mW | 0.2036 | 0.2036 | met | transistors, extracted core |
+| replica_phase_margin | >= 45 deg | 72.08 to 77.25 | 71.04 to 77.74 | met | transistors, extracted core |
+| search | <= 5 % | 2.974 | 2.817 to 3.349 | met | model fitted to transistors, extracted core |
+| model_agreement | <= 3 % | 1.724 | 1.609 to 1.763 | met | model fitted to transistors, extracted core |
+| logic_bench | <= 0 checks | 0 | 0 | met | logic RTL in Icarus |
+| logic_reset | <= 0 outputs | 0 | 0 | met | logic RTL in Icarus |
+| flow_route | <= 0 violations | 0 | 0 | met | routed logic, stock flow |
+| flow_setup_slack | >= 0 ns | 51.73 | 51.73 | met | routed logic, stock flow |
+| flow_hold_slack | >= 0 ns | 0.103 | 0.103 | met | routed logic, stock flow |
+| quadrature_amplitude_i | 30 to 50 mV |  |  | no figure from some runs | transistors, extracted core |
+| quadrature_amplitude_q | 30 to 50 mV |  |  | no figure from some runs | transistors, extracted core |
+| powerup_settling | <= 70 us | 17.01 to 30.35 | 17.01 to 42.13 | met | transistors, extracted core |
+| slicer_shift | -0.3 to 0.3 % | 0.0006165 to 0.009009 | 0.0006165 to 0.02332 | met | transistors, extracted core |
+| slicer_edges | 0 to 0 edges | 0 | 0 | met | slicer schematic |
+| slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | slicer schematic |
+| slicer_off | <= 10 nA | 0.05745 | 0.04992 to 0.1123 | met | slicer schematic |
+| comp_loop_gain | <= -1 dB | -1.688 to -1.609 | -2.269 to -1.147 | met | transistors, extracted core |
+| midband_amplitude_i | 30 to 50 mV | 31.85 to 34.86 | 30.47 to 36.18 | met | transistors, extracted core |
+| midband_amplitude_q | 30 to 50 mV | 33.62 to 36.03 | 32.07 to 37.28 | met | transistors, extracted core |
+| dc_offset_i | -4 to 4 mV | -0.001035 to -3.239e-05 | -0.002151 to -1.422e-05 | met | transistors, extracted core |
+| dc_offset_q | -4 to 4 mV | -0.4747 to 1.166 | -0.4747 to 2.168 | met | transistors, extracted core |
+| trim_centred | -80 to 80 % | -13.35 to 6.823 | -13.35 to 9.758 | met | transistors, extracted core |
 
-Rows from powerup_settling down are this project's own. In the quadrature rows, 4 of the 40
+Rows from quadrature_amplitude_i down are this project's own. In the quadrature rows, 4 of the 40
 mismatch samples give no figure (their oscillation dies after the secant runs, see
-`signoff/pending`); the other 36 lie between 87.2 deg and 92.6 deg, with amplitudes from 16.0 mVpp
-to 42.6 mVpp. The power-up time is 100 us from the start of a 10 us supply ramp: the slowest bias
-output settles to 1 % within 42 us at every corner (powerup_settling). The DC offset of the in-phase
-output at code 128 is below 0.003 mV and that of the quadrature output lies between -0.5 mV and
-+2.2 mV over the corners (dc_offset_i and dc_offset_q). The tone measurement refuses a window whose
-cycle amplitudes spread more than 5 % of their mean, because THD and phase would then read the
-envelope.
+`signoff/pending`), so signoff prints no range for these rows. The other 36 lie between 87.2 deg and
+92.6 deg, with amplitudes from 16.0 mVpp to 42.6 mVpp, and one of them runs at 314.9 kHz. The
+power-up time is 100 us from the start of a 10 us supply ramp: the slowest bias output settles to
+1 % within 42 us at every corner (powerup_settling). The DC offset of the in-phase output at code 128
+is below 0.003 mV and that of the quadrature output lies between -0.5 mV and +2.2 mV over the
+corners (dc_offset_i and dc_offset_q). The tone measurement refuses a window whose cycle amplitudes
+spread more than 5 % of their mean, because THD and phase would then read the envelope. The
+datasheet is `doc/datasheet.rst`.
 
 ![Outputs at code 128, typical corner, from `make run` (the midband bench, extracted core)](doc/midband_outputs.png)
 
