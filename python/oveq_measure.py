@@ -37,20 +37,26 @@ class MeasureError(Exception):
 
 # wave file
 
-def read_wave(path, names):
+# non-blank lines of a text file, split into fields, with their line numbers
+def numbered_lines(path, what):
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
     except FileNotFoundError:
-        raise MeasureError(f"wave file {path} not found") from None
+        raise MeasureError(f"{what} {path} not found") from None
     except UnicodeDecodeError:
-        raise MeasureError(f"wave file {path} is not plain text") from None
+        raise MeasureError(f"{what} {path} is not plain text") from None
     except OSError as error:
-        raise MeasureError(f"cannot read wave file {path}: {error.strerror}") from None
+        raise MeasureError(f"cannot read {what} {path}: {error.strerror}") from None
 
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not numbered:
-        raise MeasureError(f"wave file {path} is empty")
+        raise MeasureError(f"{what} {path} is empty")
+    return numbered
+
+
+def read_wave(path, names):
+    numbered = numbered_lines(path, "wave file")
 
     _, header = numbered[0]
     if all(is_number(field) for field in header):

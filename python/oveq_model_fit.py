@@ -54,15 +54,19 @@ def golden_minimum(cost, low, high):
     return (low + high) / 2
 
 
+# best point of a grid, refined between its neighbours
+def grid_minimum(cost, grid):
+    costs = [cost(value) for value in grid]
+    best = int(np.argmin(costs))
+    low = grid[max(best - 1, 0)]
+    high = grid[min(best + 1, len(grid) - 1)]
+    value = golden_minimum(cost, low, high)
+    return grid[best] if costs[best] < cost(value) else value
+
+
 # least squares of log f, with F in closed form for each c
 def fit_shape(codes, freqs, base):
-    costs = [log_misfit(codes, freqs, c, base)[0] for c in C_GRID]
-    best = int(np.argmin(costs))
-    low = C_GRID[max(best - 1, 0)]
-    high = C_GRID[min(best + 1, len(C_GRID) - 1)]
-    c = golden_minimum(lambda value: log_misfit(codes, freqs, value, base)[0], low, high)
-    if costs[best] < log_misfit(codes, freqs, c, base)[0]:
-        c = C_GRID[best]
+    c = grid_minimum(lambda value: log_misfit(codes, freqs, value, base)[0], C_GRID)
     cost, full = log_misfit(codes, freqs, c, base)
     return cost, full, float(c)
 
@@ -82,13 +86,7 @@ def fit_law(codes, freqs, base=None):
     if len(set(codes.tolist())) < 3:
         raise MeasureError("the fit of the base needs frequencies at three codes or more")
 
-    costs = [fit_shape(codes, freqs, value)[0] for value in BASE_GRID]
-    best = int(np.argmin(costs))
-    low = BASE_GRID[max(best - 1, 0)]
-    high = BASE_GRID[min(best + 1, len(BASE_GRID) - 1)]
-    base = golden_minimum(lambda value: fit_shape(codes, freqs, value)[0], low, high)
-    if costs[best] < fit_shape(codes, freqs, base)[0]:
-        base = BASE_GRID[best]
+    base = grid_minimum(lambda value: fit_shape(codes, freqs, value)[0], BASE_GRID)
     _, full, c = fit_shape(codes, freqs, base)
     return full, c, float(base)
 
@@ -140,19 +138,7 @@ def write_record(path, rows):
 
 
 def read_record(path):
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"record {path} not found") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"record {path} is not plain text") from None
-    except OSError as error:
-        raise MeasureError(f"cannot read record {path}: {error.strerror}") from None
-
-    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise MeasureError(f"record {path} is empty")
+    numbered = measure.numbered_lines(path, "record")
     if tuple(numbered[0][1]) != RECORD_HEADER:
         raise MeasureError(f"{path}: first line is not '{' '.join(RECORD_HEADER)}'")
     if len(numbered) < 2:
@@ -204,13 +190,7 @@ def fit_envelope(cycles, shortfall):
         raise MeasureError("the envelope fit needs two cycles or more")
     if not np.all(np.isfinite(shortfall)):
         raise MeasureError("the envelope fit needs finite amplitudes")
-    costs = [envelope_misfit(cycles, shortfall, tau)[0] for tau in TAU_GRID]
-    best = int(np.argmin(costs))
-    low = TAU_GRID[max(best - 1, 0)]
-    high = TAU_GRID[min(best + 1, len(TAU_GRID) - 1)]
-    tau = golden_minimum(lambda value: envelope_misfit(cycles, shortfall, value)[0], low, high)
-    if costs[best] < envelope_misfit(cycles, shortfall, tau)[0]:
-        tau = TAU_GRID[best]
+    tau = grid_minimum(lambda value: envelope_misfit(cycles, shortfall, value)[0], TAU_GRID)
     return 1.0 - envelope_misfit(cycles, shortfall, tau)[1], float(tau)
 
 
