@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: run test unit signoff pending layout layout-png cosim datasheet gm-over-i crossings loop-step clean
+.PHONY: run test unit signoff pending layout layout-png ctrl-png cosim datasheet gm-over-i crossings loop-step clean
 
 # whole circuit at tt, code 128 in each range, with a plot of the outputs
 run: layout
@@ -31,6 +31,11 @@ layout-png: layout
 # gm / i of the r2 devices on the schematic, at code 0 and 255, each corner and temperature
 gm-over-i:
 	@for corner in tt slow fast; do signoff sim signoff/oveq.toml gm_over_i --schematic --corner $$corner --at code=0,255 --at temp=0,70 || exit 1; done
+
+# search logic through the stock flow into build/flow, rendered to doc/oveq_ctrl_layout.png
+ctrl-png:
+	flow/run.sh
+	$(LAYOUT_PYTHON) flow/layout_png.py build/flow/results/sky130hd/oveq_ctrl/base/6_final.gds doc/oveq_ctrl_layout.png
 
 # the search logic as a d_cosim model for the top level's ngspice runs
 COSIM := build/sv/oveq_ctrl_cosim.so

@@ -46,7 +46,8 @@ and the cosimulated search logic, then runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and the wall time.
 `.ci/run` runs the same test command. `make layout` alone writes `build/layout/wien_core.gds`,
 `make layout-png` renders it to `doc/wien_core_layout.png`, `make cosim` compiles the search logic
-for ngspice with Verilator, `make datasheet` writes the datasheet's table and plots from the last
+for ngspice with Verilator, `make ctrl-png` runs the logic through the stock flow and renders it to
+`doc/oveq_ctrl_layout.png`, `make datasheet` writes the datasheet's table and plots from the last
 `signoff run`, and `make gm-over-i` prints gm/I of the R2 devices on the schematic.
 
 The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice,
