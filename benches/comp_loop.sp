@@ -33,11 +33,11 @@ rrange range_src range 1k
 ven en_src 0 {vdd}
 ren en_src en 1k
 
-xdac vdd 0 iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm bias_dac
+xdac vdd 0 iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm iamp bias_dac
 xrail vdd 0 irail vdda fb_drive fb_drive replica_rail
 xcore vdd vdda 0 ap an yp yn range en trim_add trim_sub ihold qsp qsn c1p c1n c2ap c2an c2yp c2yn wien_core
 xbank 0 c1p c1n c2ap c2an c2yp c2yn cap_bank_low
-xdet vdd vdda 0 ap an yp yn range igm err trim_add trim_sub dqp dqn amp_detector
+xdet vdd vdda 0 ap an yp yn range igm iamp err trim_add trim_sub dqp dqn amp_detector
 xloop vdd 0 err range en itrim iloop idet trim_add trim_sub amp_loop
 
 * mixer inputs, 100 fF on each output side

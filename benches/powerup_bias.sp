@@ -41,17 +41,18 @@ v0 c0 0 pwl(0 0 {tramp} {vdd*b0})
 r0 c0 code0 1k
 
 * top level as in oveq, with a zero-volt source in each bias current
-xdac vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 irail_out itrim_out ihold_out idet_out iloop_out igm_out bias_dac
+xdac vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 irail_out itrim_out ihold_out idet_out iloop_out igm_out iamp_out bias_dac
 virail irail_out irail 0
 vitrim itrim_out itrim 0
 vihold ihold_out ihold 0
 videt idet_out idet 0
 viloop iloop_out iloop 0
 vigm igm_out igm 0
+viamp iamp_out iamp 0
 xrail vdd 0 irail vdda rail_fb rail_fb replica_rail
 xcore vdd vdda 0 q_p an i_p i_n range en trim_add trim_sub ihold qsp qsn c1p c1n c2ap c2an c2yp c2yn wien_core
 xbank 0 c1p c1n c2ap c2an c2yp c2yn cap_bank_low
-xdet vdd vdda 0 q_p an i_p i_n range igm err trim_add trim_sub qsp qsn amp_detector
+xdet vdd vdda 0 q_p an i_p i_n range igm iamp err trim_add trim_sub qsp qsn amp_detector
 xloop vdd 0 err range en itrim iloop idet trim_add trim_sub amp_loop
 xslc vdd 0 q_p an slicer_on slicer_clk slicer
 xenb en 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1
@@ -69,7 +70,7 @@ cqn q_n 0 100f
 .option method=gear
 
 .control
-save vdda err xdac.start_on xdac.fold_on xrail.start_on i(virail) i(vitrim) i(vihold) i(videt) i(viloop) i(vigm)
+save vdda err xdac.start_on xdac.fold_on xrail.start_on i(virail) i(vitrim) i(vihold) i(videt) i(viloop) i(vigm) i(viamp)
 tran 0.2u 300u 0 0.2u uic
 
 * last time each signal is more than 1 % from its mean over the last 50 steps (10 us)
@@ -87,6 +88,7 @@ let ihold_off = abs(i(vihold) - mean(i(vihold)[first,last])) - 0.01*abs(mean(i(v
 let idet_off = abs(i(videt) - mean(i(videt)[first,last])) - 0.01*abs(mean(i(videt)[first,last]))
 let iloop_off = abs(i(viloop) - mean(i(viloop)[first,last])) - 0.01*abs(mean(i(viloop)[first,last]))
 let igm_off = abs(i(vigm) - mean(i(vigm)[first,last])) - 0.01*abs(mean(i(vigm)[first,last]))
+let iamp_off = abs(i(viamp) - mean(i(viamp)[first,last])) - 0.01*abs(mean(i(viamp)[first,last]))
 
 * a signal that never settles keeps the end of the run as its time
 let t_vdda = time[last]
@@ -97,6 +99,7 @@ let t_ihold = time[last]
 let t_idet = time[last]
 let t_iloop = time[last]
 let t_igm = time[last]
+let t_iamp = time[last]
 meas tran t_vdda when vdda_off=0 cross=last
 meas tran t_err when err_off=0 cross=last
 meas tran t_irail when irail_off=0 cross=last
@@ -105,12 +108,14 @@ meas tran t_ihold when ihold_off=0 cross=last
 meas tran t_idet when idet_off=0 cross=last
 meas tran t_iloop when iloop_off=0 cross=last
 meas tran t_igm when igm_off=0 cross=last
+meas tran t_iamp when iamp_off=0 cross=last
 
 let outputs = t_itrim
 let outputs = outputs + (t_ihold - outputs)*(t_ihold gt outputs)
 let outputs = outputs + (t_idet - outputs)*(t_idet gt outputs)
 let outputs = outputs + (t_iloop - outputs)*(t_iloop gt outputs)
 let outputs = outputs + (t_igm - outputs)*(t_igm gt outputs)
+let outputs = outputs + (t_iamp - outputs)*(t_iamp gt outputs)
 let settle = outputs
 let settle = settle + (t_vdda - settle)*(t_vdda gt settle)
 let settle = settle + (t_irail - settle)*(t_irail gt settle)

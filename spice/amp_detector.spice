@@ -1,12 +1,11 @@
 * amp_detector: sum of squares of the in-phase and quadrature outputs
-.subckt amp_detector vdd vdda vss ap an yp yn range ibias err prop_add prop_sub o_qp o_qn
+.subckt amp_detector vdd vdda vss ap an yp yn range ibias iamp err prop_add prop_sub o_qp o_qn
 
-* preamps on the network rail, gain of 4 set by width ratio
-* in-phase: -4 vy, quadrature: -2 (va - vy) from currents of a and the opposite y summed into one load
-xm_ipn o_ip yp vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 2g with g = 0.2 g2
-xm_ipp o_ip yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xm_inn o_in yn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.35 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xm_inp o_in yn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+* range control
+xm_rbn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_rbp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* quadrature sense for the compensation, -2 (va - vy) on a diode-connected load
 xm_qpan o_qp ap vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ g from a+
 xm_qpap o_qp ap vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qpyn o_qp yn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ g from y-
@@ -15,71 +14,188 @@ xm_qnan o_qn an vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 p
 xm_qnap o_qn an vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnyn o_qn yp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnyp o_qn yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_lipn o_ip o_ip vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ load g/2
-xm_lipp o_ip o_ip vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_linn o_in o_in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_linp o_in o_in vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_lqpn o_qp o_qp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xm_lqpn o_qp o_qp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ load g/2
 xm_lqpp o_qp o_qp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_lqnn o_qn o_qn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm_lqnp o_qn o_qn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xc_dqp o_qp vss sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64 $ 43 ff, the load that the squarer couplings put on these outputs before
+xc_dqn o_qn vss sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64
 
-* coupling removes the offsets of the network and the preamps
-xc_ip o_ip g_ip sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 ff against about 15 ff of squarer gate
-xc_in o_in g_in sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xc_qp o_qp g_qp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xc_qn o_qn g_qn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* iref copy
+xm_ain iamp iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_apr pref iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_apd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 ua
+* an eighth of iamp through eight units of the input device in series, so the ratio holds at every corner
+xm_asm1 psmall iamp sm1 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asm2 sm1 iamp sm2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asm3 sm2 iamp sm3 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asm4 sm3 iamp sm4 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asm5 sm4 iamp sm5 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asm6 sm5 iamp sm6 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asm7 sm6 iamp sm7 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asm8 sm7 iamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_asd1 ps1 psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four units of iamp/32
+xm_asd2 ps1 psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_asd3 ps1 psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_asd4 ps1 psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_acs psmall vcp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* bias resistors, weak-inversion channels whose conductance follows the dac current
-* the coupling corner sits near f0/10 in both ranges, so the gate levels settle in a few cycles
-xm_rip g_ip vr ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ conductance 0.069 is / ut against 130 ff
-xm_rin g_in vr ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_rqp g_qp vr ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_rqn g_qn vr ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_rrf g_ref vr ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_rcd vr vr ibias vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_rcl vr_low vr ibias vss sky130_fd_pr__nfet_01v8 w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ joins the diode in the low range, a tenth of the conductance
-xm_rcs vr rangeb vr_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_rbn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_rbp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm_sqc vr sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one squarer current into the diode
+* cascode gate, two lvt diodes below vdd
+* the unit drains then sit about 0.5 v below vdd whatever node the cascodes feed, because
+* the units lose about 10 % between 1 v and 0.5 v across them even at l = 16
+xm_vc1 vc1 vc1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_vc2 vcp vcp vc1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_vcs vcp iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reference gate sees the common mode of all four preamps and none of their signal
-* it follows any step of the trip point, so the squarer-to-reference ratio holds
-xc_r1 o_ip g_ref sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91 $ four of 30.5 ff, scaled with the larger gate
-xc_r2 o_in g_ref sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
-xc_r3 o_qp g_ref sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
-xc_r4 o_qn g_ref sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
+* input bias level
+xm_vbs1 vb psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_vbs2 vb psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_vbd vb vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_vb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* squarers and their matched reference, weak inversion
-xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ is = ibias/16 in each squarer
-xm_sip sq g_ip vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sin sq g_in vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sqp sq g_qp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sqn sq g_qn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc_vb ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds the squarer bias against gate coupling
-xm_rint err g_ref vss vss sky130_fd_pr__nfet_01v8 w=4.54 l=1 ad=1.3166 as=1.3166 pd=9.66 ps=9.66 $ 1.135 squarers, sets about 40 mvpp at the outputs
+* bias channels of the coupled gates, conductance following the dac current
+* two in series halve the lift that the swing rectifies, so a+ and y+ lift alike within 2 mv
+xm_chs vch ptail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ igm/8
+xm_chr vb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the diode current back out of vb
+xm_chd vch vch vb vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_chl ch_low vch vb vss sky130_fd_pr__nfet_01v8 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ joins the diode in the low range, a tenth of the conductance
+xm_chsw vch rangeb ch_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_ia1 vb vch ch_ia vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ coupling corner near f0/20
+xm_ch_ia2 ch_ia vch g_ia vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_ib1 vb vch ch_ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_ib2 ch_ib vch g_ib vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_qa1 vb vch ch_qa vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_qa2 ch_qa vch g_qa vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_qb1 vb vch ch_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_qb2 ch_qb vch g_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sum of squares to the integrator (1/4) and the proportional path (5x)
-xm_sqd1 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal long units: the 1/4 ratio carries no width effect, and drain-induced barrier lowering stays small at the 0.6 v between sq and err
-xm_sqd2 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqd3 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqd4 sq sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqi err sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sqm sq_prop sq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ shorter than the units, so the gate load on sq keeps the detector fast at 3 mhz
-xm_spd sq_prop sq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_sps prop_sub sq_prop vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* input coupling, top plates on the network
+* a sits tens of mv off y over mismatch, so every input is coupled
+xc_ia yp g_ia sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 ff, about ten times the gate
+xc_ib yn g_ib sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xc_qa ap g_qa sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xc_qb yp g_qb sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+cp_ia g_ia vss 15f $ estimate, bottom plate
+cp_ib g_ib vss 15f $ estimate, bottom plate
+cp_qa g_qa vss 15f $ estimate, bottom plate
+cp_qb g_qb vss 15f $ estimate, bottom plate
+xc_dyn yn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ y- and a- carry what the second coupled input puts on y+ and a+
+xc_dan an vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
-* reference for the proportional path, through the same kind of mirror chain as the squarer sum,
-* so drain-induced barrier lowering of the long 0.1 v to 1.5 v drain swing cancels between the two
-xm_rprp rq ibias vss vss sky130_fd_pr__nfet_01v8 w=18.16 l=1 ad=5.2664 as=5.2664 pd=36.9 ps=36.9 $ 1.135 x the four squarers
-xm_rqd1 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_rqd2 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_rqd3 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_rqd4 rq rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_rqm rq_prop rq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm_rpd rq_prop rq_prop vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm_rps prop_add rq_prop vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* transconductors, i = v / r with r about four times 2 nut / gm
+* each input device has its own well, so the body effect does not scale the transconductance
+xm_tia1 ti_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 ua
+xm_tib1 ti_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_ia x_i g_ia ti_a ti_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_ib d_ib g_ib ti_b ti_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_i ti_a ti_b vss sky130_fd_pr__res_high_po w=0.35 l=256 $ 233 kohm
+xm_tqa1 tq_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_tqb1 tq_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_qa x_q g_qa tq_a tq_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_qb d_qb g_qb tq_b tq_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr_q tq_a tq_b vss sky130_fd_pr__res_high_po w=0.35 l=256
 
-cw_sq sq vss 10f $ estimate
+* second output of each pair taken out of the first, so x carries 2 v / r
+* standard vt at l = 4: an lvt mirror at l = 2 gained 2 % over the 90 mv between its diode and x
+xm_dibd d_ib d_ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_dibm x_i d_ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_dqbd d_qb d_qb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_dqbm x_q d_qb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* dc servo of each cell input, a slow integrator that holds the mean of x at mid
+* the pair, the mirror and the tails leave up to 2 % of the 2 ua at x, which would
+* otherwise add to j. the correction source works against a fixed sink, and its gate
+* sits near the level of the servo's own diode, so the servo pair sees equal drains.
+xm_vti vtail_i ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ igm/40, loop corner near f0/10 with 2 pf
+xm_vhi vhigh_i ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ ten times in the high range
+xm_vsi vtail_i range vhigh_i vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_vtq vtail_q ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_vhq vhigh_q ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm_vsq vtail_q range vhigh_q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_via va_i x_i vtail_i vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_vib cs_i mid vtail_i vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_vid va_i va_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_vim cs_i va_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_si cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xm_ki x_i cs_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ai x_i iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about iamp/8, not critical
+xm_vqa va_q x_q vtail_q vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_vqb cs_q mid vtail_q vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_vqd va_q va_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_vqm cs_q va_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_sq cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xm_kq x_q cs_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_aq x_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* squaring cells, weak inversion, i_n i_p = ib^2 so i_n + i_p = sqrt(j^2 + 4 ib^2)
+xm_sbs sb_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ib, one unit
+xm_sbc vbn vcp sb_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_sbn vbn vbn mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sbp pb vss mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate on vss and wide, so x sits low enough for the pair drain
+xm_pbd pb pb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drain level as in the cells
+xc_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xm_sin sum vbn x_i vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sip p_i vss x_i vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_sqn sum vbn x_q vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sqp p_q vss x_q vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_pid p_i p_i vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_pim pim_c p_i vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_pic sum vbn pim_c vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode: the copy loses a quarter to its drain voltage without it
+xm_pqd p_q p_q vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_pqm pqm_c p_q vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_pqc sum vbn pqm_c vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* set point, five units of iamp/32 taken off the sum and one in dref
+* only the excess over five units reaches the mirror, so its error counts a sixth
+xm_srf1 sr_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_srf2 sr_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_srf3 sr_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_srf4 sr_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_srf5 sr_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_src sum vcp sr_c vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_ssd sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, the proportional path needs this node fast at 3 mhz
+xm_ssm ssm_c sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ssc dsum vcp ssm_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_crf cr_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_crc dref vcp cr_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* comparison of dsum with dref as a current ratio, weak inversion
+xm_dsd dsum dsum vl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_drd dref dref vl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_vld vl vl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lifts the pair sources clear of their tails
+
+* dac-scaled bias
+xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_btl ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_btd ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc_bias ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* proportional pair straight into the trim diodes of the core, tail 5 igm
+xm_ptl ptop ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm_psub prop_sub dsum ptop vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_padd prop_add dref ptop vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* dc of the proportional outputs, which also biases the trim pairs in the core
+xm_xsub prop_sub ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 igm
+xm_xadd prop_add ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* integrator pair, tail igm/160
+* both drains into matched diodes and every copy cascoded, so the err current
+* is zero where dsum equals dref
+xm_etl etop ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_esub ea dsum etop vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_eadd eb dref etop vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ead ea ea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ebd eb eb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_eam eam_c ea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_eac err vcp eam_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ebm ebm_c eb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ebc en_d vcp ebm_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_end en_d en_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_enm enm_c en_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_enc err vb enm_c vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+cw_sum sum vss 10f $ estimate
+cw_x_i x_i vss 5f $ estimate
+cw_x_q x_q vss 5f $ estimate
 .ends amp_detector

@@ -1,5 +1,5 @@
 * bias_dac: iref mirror, 10-unit base plus 8-bit binary pmos dac, bias copies
-.subckt bias_dac vdd vss iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm
+.subckt bias_dac vdd vss iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm iamp
 
 * iref input and unit gate bias
 xin iref iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=16 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -97,6 +97,8 @@ xdet det_top unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=20 nf=24 ad=4
 xloop loop_top unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=20 nf=24 ad=48.72 as=48.72 pd=336.58 ps=336.58
 xdet_cas idet cas_bias det_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloop_cas iloop cas_bias loop_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp amp_top unit_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=154 l=20 nf=22 ad=44.66 as=44.66 pd=308.58 ps=308.58 $ 22 units, iref for the detector's set point
+xamp_cas iamp cas_bias amp_top vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit gate start-up
 * the supply ramp drags unit_gate up with vdd, and the diode current alone takes about 100 us to

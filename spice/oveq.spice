@@ -9,7 +9,7 @@ xlogic vdd vss en ovr code7 code6 code5 code4 code3 code2 code1 code0 clk_ref sl
 .subckt oveq_analog vdd vss en range dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 slicer_on iref i_p i_n q_p q_n slicer_clk
 
 * bias and rail
-xdac vdd vss iref dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 irail itrim ihold idet iloop igm bias_dac
+xdac vdd vss iref dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 irail itrim ihold idet iloop igm iamp bias_dac
 xrail vdd vss irail vdda rail_fb rail_fb replica_rail
 
 * wien network
@@ -17,7 +17,7 @@ xcore vdd vdda vss q_p an i_p i_n range en trim_add trim_sub ihold qsp qsn c1p c
 xbank vss c1p c1n c2ap c2an c2yp c2yn cap_bank_low
 
 * amplitude loop
-xdet vdd vdda vss q_p an i_p i_n range igm err trim_add trim_sub qsp qsn amp_detector
+xdet vdd vdda vss q_p an i_p i_n range igm iamp err trim_add trim_sub qsp qsn amp_detector
 xloop vdd vss err range en itrim iloop idet trim_add trim_sub amp_loop
 
 * slicer
