@@ -170,10 +170,27 @@ xm_btl ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xm_btd ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc_bias ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* proportional pair straight into the trim diodes of the core, tail 5 igm
+* proportional path filter, pole near f0/4
+* the cells leave a ripple at f0 on dsum that the trim turned into a second harmonic of -30 db.
+* followers drive a floating cap, so only the difference is filtered and a supply ramp charges
+* nothing. their current follows the dac and drops to a tenth in the low range, so the pole tracks f0.
+xm_fsub vdd dsum fsub vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt and wide, a small shift keeps the pair tail out of triode
+xm_fadd vdd dref fadd vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_fls fsub ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ igm/80
+xm_fhs fsub_high ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=10 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ ten times in the high range
+xm_fws fsub range fsub_high vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_fla fadd ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_fha fadd_high ibias vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=10 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm_fwa fadd range fadd_high vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_fsa fsub fadd sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8 $ 0.76 pf in two antiparallel halves, one bottom plate on each side
+xc_fas fadd fsub sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
+cp_fsub fsub vss 20f $ estimate, bottom plate and wiring
+cp_fadd fadd vss 20f $ estimate, bottom plate and wiring
+
+* proportional pair into the trim diodes of the core, tail 5 igm
 xm_ptl ptop ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm_psub prop_sub dsum ptop vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_padd prop_add dref ptop vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_psub prop_sub fsub ptop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt, for the same headroom
+xm_padd prop_add fadd ptop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * dc of the proportional outputs, which also biases the trim pairs in the core
 xm_xsub prop_sub ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 igm
