@@ -116,14 +116,22 @@ xm_via va_i x_i vtail_i vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 xm_vib cs_i mid vtail_i vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_vid va_i va_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_vim cs_i va_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc_si cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* servo caps return to replicas of the correction source instead of vss, so cs starts near its
+* working level after a supply ramp. charged by the tail alone, cs took about 1 ms at code 0 in
+* the low range, and the detector read full amplitude until then
+xm_rsi cs_ref_i cs_ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm_ki
+xm_rni cs_ref_i iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xm_ai
+xc_si cs_i cs_ref_i sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ bottom plate on the replica diode
 xm_ki x_i cs_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_ai x_i iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about iamp/8, not critical
 xm_vqa va_q x_q vtail_q vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_vqb cs_q mid vtail_q vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_vqd va_q va_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_vqm cs_q va_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc_sq cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xm_rsq cs_ref_q cs_ref_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_rnq cs_ref_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xc_sq cs_q cs_ref_q sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xm_kq x_q cs_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_aq x_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
