@@ -88,12 +88,12 @@ xm_tia1 ti_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32
 xm_tib1 ti_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_ia x_i g_ia ti_a ti_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_ib d_ib g_ib ti_b ti_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr_i ti_a ti_b vss sky130_fd_pr__res_high_po w=0.35 l=256 $ 233 kohm
+xr_i ti_a ti_b vss sky130_fd_pr__res_high_po w=0.35 l=266 $ 242 kohm, amplitude centred between the fast corner and the mismatch samples
 xm_tqa1 tq_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_tqb1 tq_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_qa x_q g_qa tq_a tq_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_qb d_qb g_qb tq_b tq_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr_q tq_a tq_b vss sky130_fd_pr__res_high_po w=0.35 l=256
+xr_q tq_a tq_b vss sky130_fd_pr__res_high_po w=0.35 l=266
 
 * second output of each pair taken out of the first, so x carries 2 v / r
 * standard vt at l = 4: an lvt mirror at l = 2 gained 2 % over the 90 mv between its diode and x
@@ -204,10 +204,10 @@ xm_padd prop_add fadd ptop vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as
 xm_xsub prop_sub ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 igm
 xm_xadd prop_add ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* integrator pair, tail igm/160
+* integrator pair, tail igm/80
 * both drains into matched diodes and every copy cascoded, so the err current
 * is zero where dsum equals dref
-xm_etl etop ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_etl etop ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the first share, the envelope still crept after 80 cycles at ss and code 255
 xm_esub ea dsum etop vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_eadd eb dref etop vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_ead ea ea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
