@@ -45,6 +45,8 @@ v0 c0 0 {vdd*b0}
 r0 c0 code0 1k
 vrange range_s 0 {vdd*range_hi}
 rrange range_s range 1k
+ven en_s 0 {vdd}
+ren en_s en 1k
 
 * bias and rail
 xdac vdd 0 iref code7 code6 code5 code4 code3 code2 code1 code0 irail itrim ihold idet iloop igm iamp bias_dac
@@ -64,7 +66,7 @@ ryn yn_s yn {ry}
 rap ap_s ap {ra}
 ran an_s an {ra}
 
-xdet vdd vdda 0 ap an yp yn range igm iamp err prop_add prop_sub qsp qsn amp_detector
+xdet vdd vdda 0 ap an yp yn range en igm iamp err prop_add prop_sub qsp qsn amp_detector
 
 * integrator node held at its settled level, current read in verr
 verr err 0 {verr}

@@ -52,7 +52,7 @@ viamp iamp_out iamp 0
 xrail vdd 0 irail vdda rail_fb rail_fb replica_rail
 xcore vdd vdda 0 q_p an i_p i_n range en trim_add trim_sub ihold qsp qsn c1p c1n c2ap c2an c2yp c2yn wien_core
 xbank 0 c1p c1n c2ap c2an c2yp c2yn cap_bank_low
-xdet vdd vdda 0 q_p an i_p i_n range igm iamp err trim_add trim_sub qsp qsn amp_detector
+xdet vdd vdda 0 q_p an i_p i_n range en igm iamp err trim_add trim_sub qsp qsn amp_detector
 xloop vdd 0 err range en itrim iloop idet trim_add trim_sub amp_loop
 xslc vdd 0 q_p an slicer_on slicer_clk slicer
 xenb en 0 0 vdd vdd en_b sky130_fd_sc_hd__inv_1

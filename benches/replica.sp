@@ -37,7 +37,7 @@ xdac vdd 0 iref b7 b6 b5 b4 b3 b2 b1 b0 irail itrim ihold idet iloop igm iamp bi
 xrail vdd 0 irail vdda fb_drive fb_gate replica_rail
 xcore vdd vdda 0 ap an yp yn range en trim_add trim_sub ihold qsp qsn c1p c1n c2ap c2an c2yp c2yn wien_core
 xbank 0 c1p c1n c2ap c2an c2yp c2yn cap_bank_low
-xdet vdd vdda 0 ap an yp yn range igm iamp err trim_add trim_sub qsp qsn amp_detector
+xdet vdd vdda 0 ap an yp yn range en igm iamp err trim_add trim_sub qsp qsn amp_detector
 xloop vdd 0 err range en itrim iloop idet trim_add trim_sub amp_loop
 
 * mixer inputs, 100 fF on each output side

@@ -1,5 +1,5 @@
 * amp_detector: sum of squares of the in-phase and quadrature outputs
-.subckt amp_detector vdd vdda vss ap an yp yn range ibias iamp err prop_add prop_sub o_qp o_qn
+.subckt amp_detector vdd vdda vss ap an yp yn range en ibias iamp err prop_add prop_sub o_qp o_qn
 
 * range control
 xm_rbn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,12 +117,14 @@ xm_vib cs_i mid vtail_i vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 xm_vid va_i va_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_vim cs_i va_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* servo caps return to replicas of the correction source instead of vss, so cs starts near its
-* working level after a supply ramp. charged by the tail alone, cs took about 1 ms at code 0 in
-* the low range, and the detector read full amplitude until then
+* while en is low each servo cap is held at a replica of its correction source, so cs starts near
+* its working level after a supply ramp. charged by the tail alone, cs took about 1 ms at code 0
+* in the low range, and the detector read full amplitude until then. the caps stay on vss, because
+* a cap returned to the replica's 200 kohm let the servo cancel part of the signal above 400 khz
 xm_rsi cs_ref_i cs_ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm_ki
 xm_rni cs_ref_i iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xm_ai
-xc_si cs_i cs_ref_i sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ bottom plate on the replica diode
+xm_psi cs_i en cs_ref_i vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos, on with 0.95 v at ss where an nmos would not be
+xc_si cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xm_ki x_i cs_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_ai x_i iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about iamp/8, not critical
 xm_vqa va_q x_q vtail_q vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -131,7 +133,8 @@ xm_vqd va_q va_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xm_vqm cs_q va_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_rsq cs_ref_q cs_ref_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_rnq cs_ref_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xc_sq cs_q cs_ref_q sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xm_psq cs_q en cs_ref_q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_sq cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xm_kq x_q cs_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_aq x_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -17,7 +17,7 @@ xcore vdd vdda vss q_p an i_p i_n range en trim_add trim_sub ihold qsp qsn c1p c
 xbank vss c1p c1n c2ap c2an c2yp c2yn cap_bank_low
 
 * amplitude loop
-xdet vdd vdda vss q_p an i_p i_n range igm iamp err trim_add trim_sub qsp qsn amp_detector
+xdet vdd vdda vss q_p an i_p i_n range en igm iamp err trim_add trim_sub qsp qsn amp_detector
 xloop vdd vss err range en itrim iloop idet trim_add trim_sub amp_loop
 
 * slicer
