@@ -88,12 +88,12 @@ xm_tia1 ti_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32
 xm_tib1 ti_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_ia x_i g_ia ti_a ti_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_ib d_ib g_ib ti_b ti_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr_i ti_a ti_b vss sky130_fd_pr__res_high_po w=0.35 l=266 $ 242 kohm, amplitude centred between the fast corner and the mismatch samples
+xr_i ti_a ti_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ 255 kohm, amplitude centred between the fast corner and the mismatch samples
 xm_tqa1 tq_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_tqb1 tq_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_qa x_q g_qa tq_a tq_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_qb d_qb g_qb tq_b tq_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr_q tq_a tq_b vss sky130_fd_pr__res_high_po w=0.35 l=266
+xr_q tq_a tq_b vss sky130_fd_pr__res_high_po w=0.35 l=280
 
 * second output of each pair taken out of the first, so x carries 2 v / r
 * standard vt at l = 4: an lvt mirror at l = 2 gained 2 % over the 90 mv between its diode and x
