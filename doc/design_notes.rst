@@ -627,3 +627,140 @@ The cut was not merged, because it trades the amplitude rows for the THD, settli
 rows. The amplitude rows stay open with the figures of the present detector. A filter of the
 proportional path at twice f0 and a faster start of the IREF copy are the next steps for this
 detector.
+
+Second harmonic from the proportional path
+------------------------------------------
+
+The THD of the cut above was a second harmonic. A hand run of the midband deck at tt, low range,
+code 128 (extracted Wien core, other blocks schematic) with the detector's inner nodes saved gave
+HD2 at -30.0 dB and HD3 at -44.4 dB. The ripple sat at f0, not at twice f0. ``dsum`` less ``dref``
+carried 30.3 mV at f0, 6.6 mV at 2 f0 and 1.3 mV at 4 f0, and the two trim nodes differed by 9.8 mV
+at f0 around a DC difference of 5.3 mV. With the proportional pair's input tied to ``dref`` in a
+copy of the same deck, the trim ripple fell to 0.04 mV and the THD to -48.0 dB, so the proportional
+path carried all of it.
+
+Each squaring cell is even in j only while j has no DC. The servo left x 3.3 mV below mid, so the
+NMOS half of each cell carried 48.8 nA on average against 36.4 nA in the PMOS half, and the sum of
+the halves kept a term at f0. A servo pair of four times the length and width halved that offset,
+but gained only 2 dB on HD2 (same hand run), and the term also follows mismatch. The proportional
+path is therefore filtered. Two lvt followers from ``dsum`` and ``dref`` drive a floating 0.76 pF
+capacitor, so only their difference is filtered and a supply ramp charges nothing. The follower
+current is igm/8 in the high range and igm/80 in the low range, which puts the pole near f0/4 at
+every code and costs about 11 deg at the loop crossover of f0/20. The follower shift is about
+0.4 V, so the proportional pair moved to lvt devices. In the same hand run the ripple of the filter
+output was 6.4 mV and the THD -43.3 dB (-41.5 dB at the fast corner).
+
+The pair's tail still has little headroom at ss and code 255 in the high range (72 mV in a hand run
+of the startup deck). A pair four times wider with a quarter of the follower current raised it to
+145 mV. That run read 50.4 mVpp over cycles 60 to 80, but it also carried the first servo change of
+the next section, which was withdrawn, so the variant was not judged on its own and is not kept.
+
+Servo start after a supply ramp
+-------------------------------
+
+The powerup testbench read 57 cycles at fast, code 0, low range with the filter in place. A hand
+run of its deck with the detector nodes saved showed the IREF copy settled 20 us after the ramp
+began, while the servo level ``cs_i`` was at 0.16 V when en rose at 100 us and reached its final
+1.03 V only about 1.1 ms later. The servo capacitor (2 pF) starts at 0 V and is charged by the servo
+tail alone, about 1.5 nA at code 0 in the low range. Until then the correction source held x 0.35 V
+above mid, the cells read full amplitude and the loop cut the gain until the network died for
+about seven cycles.
+
+Each servo capacitor is now held at a replica of its correction source (a PMOS diode as
+``xm_ki`` fed with iamp/8) through a PMOS switch while en is low, so the detector has an en
+input. Returning the capacitors to the replica diodes instead, with no switch, gave 16 and 29
+cycles in the powerup testbench, but the 200 kohm of the diode let the servo cancel part of the
+signal above 400 kHz. With 242 kohm transconductor resistors, the amplitude at ss and code 255 in
+the high range read 50.8 mVpp that way against 41.7 mVpp with the switch (startup testbench).
+
+Amplitude centring and the integrator share
+-------------------------------------------
+
+The third cut spread from 29.0 mVpp to 44.4 mVpp over the mismatch samples, while the fast corner
+read 33.3 mVpp at code 128. The transconductor resistors were therefore lengthened from 233 kohm to
+255 kohm, which raised the amplitude at code 128 by about 7 % (midband testbench, tt).
+
+At ss and code 255 in the high range the detector wakes up about four cycles after enable, because
+the sum node sits far from its working level while the cells carry less than the five units taken
+off it. The integrator winds up in that time, the outputs overshoot to about 150 mVpp, and with the
+first integrator tail (igm/160) the envelope still crept by 1.4 % over cycles 60 to 80. The tail was
+doubled to igm/80, and that case then reaches the 90 % band after 28 cycles with 0.05 % left
+in its envelope.
+
+Results of the fourth cut
+-------------------------
+
+The figures below come from ``signoff sim`` on the final netlists (extracted Wien core, other
+blocks schematic). Each cell holds the worst value over the bench's codes and ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+   * - function (midband THD)
+     - -42.7 dB
+     - -41.5 dB
+     - -41.0 dB
+   * - midband_amplitude_i, _q
+     - 38.3 to 41.3 mVpp
+     - 39.9 to 44.8 mVpp
+     - 35.6 to 38.5 mVpp
+   * - dc_offset_i, dc_offset_q
+     - 1.20 mV
+     - 0.74 mV
+     - 2.23 mV
+   * - startup_cycles
+     - 23
+     - 28
+     - 14
+   * - amplitude_i, amplitude_q
+     - 39.1 to 42.7 mVpp
+     - 40.5 to 45.3 mVpp
+     - 35.3 to 42.7 mVpp
+   * - amplitude_loop
+     - 0.15 %
+     - 0.18 %
+     - 1.15 %
+   * - trim_centred
+     - 31.9 %
+     - 23.1 %
+     - 45.5 %
+   * - powerup_cycles
+     - 37
+     - 30
+     - 12
+   * - thd_20k, thd_2m
+     - -43.0 dB, -45.1 dB
+     - -43.9 dB, -43.6 dB
+     - -41.4 dB, -49.1 dB
+   * - power
+     - 0.220 mW
+     - 0.216 mW
+     - 0.227 mW
+   * - comp_loop_gain
+     - -1.64 dB
+     - -2.22 dB
+     - -1.18 dB
+   * - replica_phase_margin
+     - 71.8 deg
+     - 72.5 deg
+     - 70.8 deg
+   * - powerup_settling
+     - 32.7 us
+     - 37.4 us
+     - 42.7 us
+
+The quadrature testbench (tt, 40 mismatch samples) keeps every sample oscillating. Phase lies between
+86.99 deg and 91.05 deg (one sample below 87 deg), frequency between 196.2 kHz and 206.2 kHz, the
+in-phase amplitude between 29.3 mVpp and 45.3 mVpp (one sample below 30 mVpp) and the quadrature
+amplitude between 31.0 mVpp and 46.2 mVpp. Those two rows stay open. At the crossing of ff, 1.9 V and
+0 C with high passives the midband amplitudes read 43.5 mVpp to 45.2 mVpp, and at sf, 1.7 V and 70 C
+dc_offset_q reads 4.30 mV in the high range (limit 4 mV).
+
+The powerup testbench at tt, code 0, low range needs 37 cycles of the 40 allowed, because the
+oscillation still fades for a few cycles after en before it grows. The likely cause, not confirmed
+by a run, is the input coupling, whose corner near f0/20 gives a time constant of about 230 us at
+code 0 in the low range, so the coupled gates have not settled when en rises at 100 us.
