@@ -701,13 +701,13 @@ leaves codes 0 and 64 as they are and moves check code 16, where the model then 
 Second harmonic from the proportional path
 ------------------------------------------
 
-The THD of the cut above was a second harmonic. A hand run of the midband deck at tt, low range,
-code 128 (extracted Wien core, other blocks schematic) with the detector's inner nodes saved gave
-HD2 at -30.0 dB and HD3 at -44.4 dB. The ripple sat at f0, not at twice f0. ``dsum`` less ``dref``
-carried 30.3 mV at f0, 6.6 mV at 2 f0 and 1.3 mV at 4 f0, and the two trim nodes differed by 9.8 mV
-at f0 around a DC difference of 5.3 mV. With the proportional pair's input tied to ``dref`` in a
-copy of the same deck, the trim ripple fell to 0.04 mV and the THD to -48.0 dB, so the proportional
-path carried all of it.
+The THD of the detector referenced to IREF and a poly resistor (section above) was a second
+harmonic. A hand run of the midband deck at tt, low range, code 128 (extracted Wien core, other
+blocks schematic) with the detector's inner nodes saved gave HD2 at -30.0 dB and HD3 at -44.4 dB.
+The ripple sat at f0, not at twice f0. ``dsum`` less ``dref`` carried 30.3 mV at f0, 6.6 mV at 2 f0
+and 1.3 mV at 4 f0, and the two trim nodes differed by 9.8 mV at f0 around a DC difference of 5.3
+mV. With the proportional pair's input tied to ``dref`` in a copy of the same deck, the trim ripple
+fell to 0.04 mV and the THD to -48.0 dB, so the proportional path carried all of it.
 
 Each squaring cell is even in j only while j has no DC. The servo left x 3.3 mV below mid, so the
 NMOS half of each cell carried 48.8 nA on average against 36.4 nA in the PMOS half, and the sum of
@@ -834,3 +834,14 @@ The powerup testbench at tt, code 0, low range needs 37 cycles of the 40 allowed
 oscillation still fades for a few cycles after en before it grows. The likely cause, not confirmed
 by a run, is the input coupling, whose corner near f0/20 gives a time constant of about 230 us at
 code 0 in the low range, so the coupled gates have not settled when en rises at 100 us.
+
+Slicer shift read during start-up
+---------------------------------
+
+With the fourth detector cut the slicer_shift row read 0.43 % at slow, code 255, high range
+(limit 0.3 %, full ``signoff run``, extracted core). The bench counted cycles 10 to 25 after
+enable, and that start-up now takes up to 28 cycles (startup_cycles at slow), so the window read
+the different start-ups with the slicer on and off: the tenth rising crossing moved by 41 ns and the
+25th by 18 ns. Counted over cycles 40 to 55 of a 60-cycle run, the same point reads 0.0038 %
+(``signoff sim signoff/oveq.toml slicer_shift --corner slow --at code=255 --at range_hi=1``). The
+bench now counts over cycles 40 to 55.
