@@ -70,56 +70,55 @@ The reasons for every unmet row are in `signoff/pending`.
 
 | Row | Limit | tt | All corners | Status | Source |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | <= -28 dB | -61.01 to -52.33 | -61.01 to -52.33 | met | transistors, extracted core |
-| function | <= -28 dB | -61.01 to -52.33 | -64.88 to -51 | met | transistors, extracted core |
-| startup_cycles | <= 40 cycles | 2 to 9 | 1 to 12 | met | transistors, extracted core |
-| powerup_cycles | <= 40 cycles | 6 to 8 | 4 to 10 | met | transistors, extracted core |
-| amplitude_i | 30 to 50 mV | 27.32 to 36.36 | 23.87 to 37.54 | not met | transistors, extracted core |
-| amplitude_q | 30 to 50 mV | 27.73 to 38.33 | 23.9 to 39.3 | not met | transistors, extracted core |
-| amplitude_loop | <= 2 % | 0.0407 to 0.3158 | 0.0206 to 0.3158 | met | transistors, extracted core |
-| coverage_low_code0 | <= 18 kHz | 12.79 to 14.57 | 11.02 to 17.07 | met | transistors, extracted core |
-| coverage_low_code255 | >= 220 kHz | 268.4 to 310.5 | 234.3 to 360.6 | met | transistors, extracted core |
-| coverage_high_code0 | <= 180 kHz | 125.6 to 143.4 | 109.3 to 166.1 | met | transistors, extracted core |
-| coverage_high_code255 | >= 2200 kHz | 2624 to 3044 | 2309 to 3501 | met | transistors, extracted core |
-| thd_20k | <= -28 dB | -57.56 | -60.12 to -57.56 | met | transistors, extracted core |
-| thd_20k_freq | 19 to 21 kHz | 20.23 | 19.45 to 20.52 | met | transistors, extracted core |
-| thd_2m | <= -28 dB | -52.37 | -54.33 to -50.97 | met | transistors, extracted core |
-| thd_2m_freq | 1900 to 2100 kHz | 2003 | 1998 to 2003 | met | transistors, extracted core |
-| thd_20k_stretch | <= -35 dB | -57.56 | -60.12 to -57.56 | met (stretch) | transistors, extracted core |
-| thd_2m_stretch | <= -35 dB | -52.37 | -54.33 to -50.97 | met (stretch) | transistors, extracted core |
-| quadrature | 87 to 93 deg |  |  | no figure from some runs | transistors, extracted core |
-| quadrature_freq | 190 to 210 kHz |  |  | no figure from some runs | transistors, extracted core |
-| power | <= 0.5 mW | 0.2036 | 0.2036 | met | transistors, extracted core |
-| replica_phase_margin | >= 45 deg | 72.08 to 77.25 | 71.04 to 77.74 | met | transistors, extracted core |
-| search | <= 5 % | 2.974 | 2.817 to 3.349 | met | model fitted to transistors, extracted core |
-| model_agreement | <= 3 % | 1.724 | 1.609 to 1.763 | met | model fitted to transistors, extracted core |
+| function_tt | <= -28 dB | -43.38 to -42.66 | -43.38 to -42.66 | met | transistors, extracted core |
+| function | <= -28 dB | -43.38 to -42.66 | -47.83 to -41.03 | met | transistors, extracted core |
+| startup_cycles | <= 40 cycles | 3 to 23 | 3 to 28 | met | transistors, extracted core |
+| powerup_cycles | <= 40 cycles | 21 to 37 | 10 to 37 | met | transistors, extracted core |
+| amplitude_i | 30 to 50 mV | 39.09 to 40.54 | 35.32 to 43.37 | met | transistors, extracted core |
+| amplitude_q | 30 to 50 mV | 39.44 to 42.7 | 37.07 to 45.31 | met | transistors, extracted core |
+| amplitude_loop | <= 2 % | 0.02684 to 0.1476 | 0.02684 to 1.153 | met | transistors, extracted core |
+| coverage_low_code0 | <= 18 kHz | 13.04 to 14.85 | 11.21 to 17.4 | met | transistors, extracted core |
+| coverage_low_code255 | >= 220 kHz | 270.6 to 313.3 | 236.2 to 363.9 | met | transistors, extracted core |
+| coverage_high_code0 | <= 180 kHz | 129.2 to 147.7 | 111.8 to 171.9 | met | transistors, extracted core |
+| coverage_high_code255 | >= 2200 kHz | 2666 to 3091 | 2355 to 3558 | met | transistors, extracted core |
+| thd_20k | <= -28 dB | -43.03 | -43.87 to -41.37 | met | transistors, extracted core |
+| thd_20k_freq | 19 to 21 kHz | 20.6 | 19.54 to 20.6 | met | transistors, extracted core |
+| thd_2m | <= -28 dB | -45.08 | -49.13 to -43.59 | met | transistors, extracted core |
+| thd_2m_freq | 1900 to 2100 kHz | 1992 | 1969 to 1994 | met | transistors, extracted core |
+| thd_20k_stretch | <= -35 dB | -43.03 | -43.87 to -41.37 | met (stretch) | transistors, extracted core |
+| thd_2m_stretch | <= -35 dB | -45.08 | -49.13 to -43.59 | met (stretch) | transistors, extracted core |
+| quadrature | 87 to 93 deg | 86.99 to 91.05 | 86.99 to 91.05 | not met | transistors, extracted core |
+| quadrature_freq | 190 to 210 kHz | 196.2 to 206.2 | 196.2 to 206.2 | met | transistors, extracted core |
+| power | <= 0.5 mW | 0.2202 | 0.2202 | met | transistors, extracted core |
+| replica_phase_margin | >= 45 deg | 71.82 to 76.75 | 70.82 to 77.27 | met | transistors, extracted core |
+| search | <= 5 % | 3.151 | 2.806 to 3.345 | met | model fitted to transistors, extracted core |
+| model_agreement | <= 3 % | 1.862 | 1.793 to 1.862 | met | model fitted to transistors, extracted core |
 | logic_bench | <= 0 checks | 0 | 0 | met | logic RTL in Icarus |
 | logic_reset | <= 0 outputs | 0 | 0 | met | logic RTL in Icarus |
 | flow_route | <= 0 violations | 0 | 0 | met | routed logic, stock flow |
 | flow_setup_slack | >= 0 ns | 51.73 | 51.73 | met | routed logic, stock flow |
 | flow_hold_slack | >= 0 ns | 0.103 | 0.103 | met | routed logic, stock flow |
-| quadrature_amplitude_i | 30 to 50 mV |  |  | no figure from some runs | transistors, extracted core |
-| quadrature_amplitude_q | 30 to 50 mV |  |  | no figure from some runs | transistors, extracted core |
-| powerup_settling | <= 70 us | 17.01 to 30.35 | 17.01 to 42.13 | met | transistors, extracted core |
-| slicer_shift | -0.3 to 0.3 % | 0.0006165 to 0.009009 | 0.0006165 to 0.02332 | met | transistors, extracted core |
+| quadrature_amplitude_i | 30 to 50 mV | 29.32 to 45.34 | 29.32 to 45.34 | not met | transistors, extracted core |
+| quadrature_amplitude_q | 30 to 50 mV | 30.97 to 46.17 | 30.97 to 46.17 | met | transistors, extracted core |
+| powerup_settling | <= 70 us | 18.22 to 32.73 | 18.22 to 42.68 | met | transistors, extracted core |
+| slicer_shift | -0.3 to 0.3 % | -0.00745 to 0.007008 | -0.00745 to 0.0126 | met | transistors, extracted core |
 | slicer_edges | 0 to 0 edges | 0 | 0 | met | slicer schematic |
 | slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | slicer schematic |
 | slicer_off | <= 10 nA | 0.05745 | 0.04992 to 0.1123 | met | slicer schematic |
-| comp_loop_gain | <= -1 dB | -1.688 to -1.609 | -2.269 to -1.147 | met | transistors, extracted core |
-| midband_amplitude_i | 30 to 50 mV | 31.85 to 34.86 | 30.47 to 36.18 | met | transistors, extracted core |
-| midband_amplitude_q | 30 to 50 mV | 33.62 to 36.03 | 32.07 to 37.28 | met | transistors, extracted core |
-| dc_offset_i | -4 to 4 mV | -0.001035 to -3.239e-05 | -0.002151 to -1.422e-05 | met | transistors, extracted core |
-| dc_offset_q | -4 to 4 mV | -0.4747 to 1.166 | -0.4747 to 2.168 | met | transistors, extracted core |
-| trim_centred | -80 to 80 % | -13.35 to 6.823 | -13.35 to 9.758 | met | transistors, extracted core |
+| comp_loop_gain | <= -1 dB | -1.748 to -1.639 | -2.322 to -1.185 | met | transistors, extracted core |
+| midband_amplitude_i | 30 to 50 mV | 38.32 to 39.84 | 35.56 to 43.34 | met | transistors, extracted core |
+| midband_amplitude_q | 30 to 50 mV | 40.2 to 41.25 | 37.15 to 44.78 | met | transistors, extracted core |
+| dc_offset_i | -4 to 4 mV | -0.02955 to -0.000308 | -0.04397 to -0.0001323 | met | transistors, extracted core |
+| dc_offset_q | -4 to 4 mV | -0.3901 to 1.198 | -0.3901 to 2.226 | met | transistors, extracted core |
+| trim_centred | -80 to 80 % | 7.35 to 31.94 | -0.4185 to 45.54 | met | transistors, extracted core |
 
-Rows from quadrature_amplitude_i down are this project's own. In the quadrature rows, 4 of the 40
-mismatch samples give no figure (their oscillation dies after the secant runs, see
-`signoff/pending`), so signoff prints no range for these rows. The other 36 lie between 87.2 deg and
-92.6 deg, with amplitudes from 16.0 mVpp to 42.6 mVpp, and one of them runs at 314.9 kHz. The
-power-up time is 100 us from the start of a 10 us supply ramp: the slowest bias output settles to
-1 % within 42 us at every corner (powerup_settling). The DC offset of the in-phase output at code 128
-is below 0.003 mV and that of the quadrature output lies between -0.5 mV and +2.2 mV over the
-corners (dc_offset_i and dc_offset_q). The tone measurement refuses a window whose cycle amplitudes
+Rows from quadrature_amplitude_i down are this project's own. All 40 mismatch samples of the
+quadrature run oscillate. One high-range sample reads 86.99 deg against 87 deg, and one low-range
+sample reads 29.3 mVpp against 30 mVpp; the others meet their rows (`signoff/pending`). The power-up
+time is 100 us from the start of a 10 us supply ramp: the slowest bias output settles to 1 % within
+43 us at every corner (powerup_settling). The DC offset of the in-phase output at code 128 is below
+0.05 mV and that of the quadrature output lies between -0.4 mV and +2.3 mV over the corners
+(dc_offset_i and dc_offset_q). The tone measurement refuses a window whose cycle amplitudes
 spread more than 5 % of their mean, because THD and phase would then read the envelope. The
 datasheet is `doc/datasheet.rst`.
 
@@ -149,7 +148,7 @@ SIGNOFF PASS:
 | drc | no violation in the kit's KLayout deck or in Magic |
 | lvs | match with the 66 devices of the schematic |
 | pex | 1330 fF of wiring capacitance |
-| function_extracted | -64.9 dB to -51.0 dB over tt, slow and fast in both ranges (limit -28 dB) |
+| function_extracted | -47.8 dB to -41.0 dB over tt, slow and fast in both ranges (limit -28 dB) |
 | fault c2_plates_swapped | caught by lvs |
 | size | 113.1 um by 185.8 um, 21,008 um2 |
 
@@ -157,12 +156,12 @@ Its midband bench (extracted core, every other block as schematic):
 
 | Corner | Range | f (kHz) | THD (dB) | I (mVpp) | Q (mVpp) | q offset (mV) | Phase (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | low | 160.1 | -61.0 | 31.8 | 33.6 | -0.47 | 88.5 |
-| tt | high | 1577 | -52.3 | 34.9 | 36.0 | 1.17 | 89.4 |
-| slow | low | 146.6 | -64.9 | 33.0 | 34.8 | -0.37 | 88.5 |
-| slow | high | 1451 | -51.0 | 36.2 | 37.3 | 0.68 | 89.6 |
-| fast | low | 170.4 | -60.5 | 30.5 | 32.1 | 0.08 | 88.3 |
-| fast | high | 1656 | -54.3 | 33.4 | 34.8 | 2.17 | 88.9 |
+| tt | low | 161.7 | -42.7 | 38.3 | 40.2 | -0.39 | 88.4 |
+| tt | high | 1602 | -43.4 | 39.8 | 41.3 | 1.20 | 89.2 |
+| slow | low | 148.2 | -45.3 | 39.9 | 41.8 | -0.17 | 88.4 |
+| slow | high | 1474 | -41.5 | 43.3 | 44.8 | 0.74 | 89.5 |
+| fast | low | 172.2 | -41.0 | 35.6 | 37.1 | 0.37 | 88.2 |
+| fast | high | 1687 | -47.8 | 37.0 | 38.5 | 2.23 | 88.8 |
 
 ![Layout of the Wien core, from `make layout-png`](doc/wien_core_layout.png)
 
@@ -171,7 +170,7 @@ Its midband bench (extracted core, every other block as schematic):
 | Pin | Direction | Function |
 | --- | --- | --- |
 | vdd, vss | supply | 1.7 V to 1.9 V |
-| en | input | low holds the network in a fixed imbalance, resets the amplitude integrator and the search logic, high releases them. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 42 us at the latest (`powerup_bias` bench at tt, slow and fast, both ranges and code ends, extracted core) |
+| en | input | low holds the network in a fixed imbalance, resets the amplitude integrator and the search logic, high releases them. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 43 us at the latest (`powerup_bias` bench at tt, slow and fast, both ranges and code ends, extracted core) |
 | range | input | 0 selects 20 kHz to 200 kHz, 1 selects 200 kHz to 2 MHz; change it only while en is low |
 | code7 to code0 | input | bias code, on the DAC while ovr is high |
 | ovr | input | 1 puts code7 to code0 on the DAC and keeps the slicer off; 0 runs the search when en rises and puts its result on the DAC |
