@@ -693,10 +693,12 @@ read "failed". The measures are now taken with ``meas`` inside the control secti
 Planted circuit fault absorbed by the fit
 -----------------------------------------
 
-Bit 5 of the rail DAC drawn with half its units lowered the model's check error from 2.67 % to
-2.07 %, because it moves code 255, a fitting code, and c absorbed it. Bit 4 with the units of bit 3
-leaves codes 0 and 64 as they are and moves check code 16, where the model then misses by 41.6 %
-(``dac_bit4_half``).
+With the law's base still held at 10 units, bit 5 of the rail DAC drawn with half its units lowered
+the model's check error from 2.67 % to 2.07 % at tt (``model`` bench on a patched copy), because it
+moves code 255, a fitting code, and c absorbed it. Bit 4 with the units of bit 3 leaves codes 0 and
+64 as they are and moves check code 16, where the model then missed by 41.6 % in the same kind of
+run (``dac_bit4_half``). With the base fitted as well, the full runs of ``signoff run`` still catch
+it on model_agreement.
 
 Second harmonic from the proportional path
 ------------------------------------------
