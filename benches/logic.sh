@@ -14,14 +14,19 @@ fail() {
   exit 1
 }
 
-# one simulation into its log, failing on a crash, the cycle limit or a missing figure
+# one simulation into its log, failing on a crash or the cycle limit
 simulate() {
-  local log=$1 figure=$2
-  shift 2
+  local log=$1
+  shift
   vvp -n "$@" > "$log" 2>&1 || { tail -20 "$log" >&2; fail "$log: simulation failed"; }
   grep '^FAIL ' "$log"
-  value=$(grep "^$figure = [0-9][0-9]*\$" "$log" | tail -1 | sed 's/.* = //')
-  [ -n "$value" ] || { tail -20 "$log" >&2; fail "$log: no $figure"; }
+}
+
+# last value of a figure in a log, failing when it is missing
+figure() {
+  local log=$1 name=$2
+  value=$(grep "^$name = [0-9][0-9]*\$" "$log" | tail -1 | sed 's/.* = //')
+  [ -n "$value" ] || { tail -20 "$log" >&2; fail "$log: no $name"; }
 }
 
 # compile
@@ -42,17 +47,23 @@ iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o reset_gates.vvp "$cells/verilog/
   "$cells/verilog/sky130_fd_sc_hd.v" oveq_ctrl_synth.v "$root/benches/logic_reset_tb.sv" \
   || fail "gate-level reset test does not compile"
 
-simulate logic_main.log logic.failures logic_tb.vvp
+simulate logic_main.log logic_tb.vvp
+figure logic_main.log logic.failures
 failures=$value
 
 # slicer wake-up of 3 ms, which ends inside a counting window for most targets
-simulate logic_late_wake.log logic.failures logic_tb.vvp +late_wake +wake_s=3e-3
+simulate logic_late_wake.log logic_tb.vvp +late_wake +wake_s=3e-3
+figure logic_late_wake.log logic.failures
 failures=$((failures + value))
 
-simulate reset_rtl.log logic.unknown_outputs reset_rtl.vvp
-unknown=$value
-simulate reset_gates.log logic.unknown_outputs reset_gates.vvp
-unknown=$((unknown + value))
+unknown=0
+for level in rtl gates; do
+  simulate reset_$level.log reset_$level.vvp
+  figure reset_$level.log logic.failures
+  failures=$((failures + value))
+  figure reset_$level.log logic.unknown_outputs
+  unknown=$((unknown + value))
+done
 
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

@@ -649,6 +649,22 @@ code 64 and the oscillation back 900 cycles into the next window, that window co
 decision that follows a silent window now waits for two successive counts within one of each
 other, as the first decision does.
 
+Search logic: reset test that never saw en fall
+-----------------------------------------------
+
+The reset test gave en its low value in the declaration, which is no event in Icarus, so no
+flip-flop saw en fall. While en was low, code_dac and done read x, and the slicer-domain reset went
+from x to 1 at the first slicer edges after release without being 0, so the window count stayed x
+until the first window overwrote it. The test judged the outputs only after release, so it passed.
+The logic itself asserts both resets from en without a clock and releases the slicer-domain reset
+on two slicer edges, which is what silicon does while the slicer clock is silent. The test now
+drives en low at time zero with a nonblocking assignment, judges every output at every reference
+edge from the first, requires the six slicer-domain registers to read 0 at every reference edge
+while en is low, and drops en a second time while the slicer domain counts (count 9), so its clock
+stops with the slicer. The RTL and the synthesised netlist give no unknown output and no failure
+(``signoff sim signoff/oveq.toml logic --corner tt``). A scratch copy whose slicer-domain
+synchroniser is reset only on a slicer edge fails all six registers at the first reference edge.
+
 Top level: Icarus through d_cosim runs once
 -------------------------------------------
 
