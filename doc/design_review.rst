@@ -214,6 +214,6 @@ specification's ranges, found the cases below. Figures are from the schematic.
      - The tone measurement had no settling guard: with 70 cycles its window caught start-up and
        gave -54.4 dB against -49.25 dB settled.
      - medium
-     - The tone measurement fails when the cycle amplitudes of its window spread more than 5 % of
-       their mean.
-     - Known-answer tests of a decaying sine and of the band edge.
+     - The tone measurement fails when the cycle amplitudes of either output spread more than 5 %
+       of their mean over its window.
+     - Known-answer tests of a decaying sine on each output in turn and of the band edge.

@@ -238,6 +238,17 @@ def measure_freq(wave, cycles):
     return {"freq_khz": cycles / (edges[-1] - edges[0]) / 1e3}
 
 
+def check_settled(what, amplitude, cycles):
+    # a dead output is a valid record, and its spread would read solver noise
+    if amplitude.mean() < HYSTERESIS_FLOOR:
+        return
+    spread = (amplitude.max() - amplitude.min()) / amplitude.mean()
+    if spread > TONE_SETTLING_BAND:
+        raise MeasureError(
+            f"{what}: cycle amplitude spreads {spread:.1%} of its mean over the last {cycles} "
+            f"cycles, more than {TONE_SETTLING_BAND:.0%}, so the tone has not settled")
+
+
 def measure_tone(wave, cycles):
     t, vi, vq = wave["time"], wave["vi"], wave["vq"]
     half = (t[0] + t[-1]) / 2
@@ -247,11 +258,9 @@ def measure_tone(wave, cycles):
     edges = whole_cycles(t, vi, cycles)
 
     amplitude_i = cycle_peak_to_peak(t, vi, edges)
-    spread = (amplitude_i.max() - amplitude_i.min()) / amplitude_i.mean()
-    if spread > TONE_SETTLING_BAND:
-        raise MeasureError(
-            f"vi: cycle amplitude spreads {spread:.1%} of its mean over the last {cycles} "
-            f"cycles, more than {TONE_SETTLING_BAND:.0%}, so the tone has not settled")
+    amplitude_q = cycle_peak_to_peak(t, vq, edges)
+    check_settled("vi", amplitude_i, cycles)
+    check_settled("vq", amplitude_q, cycles)
 
     samples = np.searchsorted(t, edges[-1]) - np.searchsorted(t, edges[0])
     points_per_cycle = max(POINTS_PER_CYCLE, 2 * samples // cycles)
@@ -262,7 +271,7 @@ def measure_tone(wave, cycles):
         "freq_khz": cycles / (edges[-1] - edges[0]) / 1e3,
         "thd_db": thd_db(xi, cycles),
         "vpp_i_mv": 1e3 * amplitude_i.mean(),
-        "vpp_q_mv": 1e3 * cycle_peak_to_peak(t, vq, edges).mean(),
+        "vpp_q_mv": 1e3 * amplitude_q.mean(),
         "dc_i_mv": 1e3 * time_mean(*window(t, vi, edges[0], edges[-1])),
         "dc_q_mv": 1e3 * time_mean(*window(t, vq, edges[0], edges[-1])),
     }

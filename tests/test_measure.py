@@ -144,8 +144,9 @@ def test_frequency(frequency):
 
 
 def test_frequency_factor_of_two_is_caught():
+    # a missed or doubled crossing reads 20 kHz or 80 kHz
     result = measure.measure_freq(tone(40e3), 20)
-    assert abs(result["freq_khz"] / 20 - 1) > 0.05
+    assert result["freq_khz"] == pytest.approx(40.0, rel=1e-4)
 
 
 @pytest.mark.parametrize("vpp_i, vpp_q", [(0.040, 0.028), (0.028, 0.040)])
@@ -388,23 +389,40 @@ def test_dead_quadrature_output_gives_no_phase(tmp_path, command):
     assert "no phase" in result.stderr
 
 
-def test_tone_still_settling_fails():
+@pytest.mark.parametrize("record", ["vi", "vq"])
+def test_tone_still_settling_fails(record):
     # an envelope that falls by a tenth over the window is not a settled tone
     wave = tone(200e3, cycles=30)
-    wave["vi"] = wave["vi"] * np.exp(-wave["time"] * 200e3 / 200)
-    with pytest.raises(measure.MeasureError, match="has not settled"):
+    wave[record] = wave[record] * np.exp(-wave["time"] * 200e3 / 200)
+    with pytest.raises(measure.MeasureError, match=f"^{record}: .* has not settled"):
         measure.measure_tone(wave, 20)
 
 
-def test_tone_settling_band_edge():
+@pytest.mark.parametrize("decaying", ["vq", "vi"])
+def test_tone_settling_read_on_each_record(decaying):
+    # one record halves over the last 20 cycles while the other holds still. A cycle's peak to
+    # peak follows the envelope at mid-cycle, from 2 ** -0.025 down to 2 ** -0.975.
+    wave = tone(200e3, cycles=30)
+    cycles = wave["time"] * 200e3
+    wave[decaying] = wave[decaying] * 2 ** (-np.maximum(cycles - 10, 0) / 20)
+    envelope = 2 ** (-(np.arange(20) + 0.5) / 20)
+    expected = 100 * np.ptp(envelope) / envelope.mean()
+    with pytest.raises(measure.MeasureError, match=f"^{decaying}: .* has not settled") as error:
+        measure.measure_tone(wave, 20)
+    spread = float(re.search(r"spreads ([0-9.]+)%", str(error.value)).group(1))
+    assert spread == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("record", ["vi", "vq"])
+def test_tone_settling_band_edge(record):
     # 3 % of droop over the window passes, 7 % fails
     for droop, settles in ((0.03, True), (0.07, False)):
         wave = tone(200e3, cycles=30)
-        wave["vi"] = wave["vi"] * (1 - droop * wave["time"] * 200e3 / 20)
+        wave[record] = wave[record] * (1 - droop * wave["time"] * 200e3 / 20)
         if settles:
             measure.measure_tone(wave, 20)
         else:
-            with pytest.raises(measure.MeasureError, match="has not settled"):
+            with pytest.raises(measure.MeasureError, match=f"^{record}: .* has not settled"):
                 measure.measure_tone(wave, 20)
 
 

@@ -118,9 +118,9 @@ sample reads 29.3 mVpp against 30 mVpp; the others meet their rows (`signoff/pen
 time is 100 us from the start of a 10 us supply ramp: the slowest bias output settles to 1 % within
 43 us at every corner (powerup_settling). The DC offset of the in-phase output at code 128 is below
 0.05 mV and that of the quadrature output lies between -0.4 mV and +2.3 mV over the corners
-(dc_offset_i and dc_offset_q). The tone measurement refuses a window whose cycle amplitudes
-spread more than 5 % of their mean, because THD and phase would then read the envelope. The
-datasheet is `doc/datasheet.rst`.
+(dc_offset_i and dc_offset_q). The tone measurement refuses a window in which the cycle amplitudes
+of either output spread more than 5 % of their mean, because THD and phase would then read the
+envelope. The datasheet is `doc/datasheet.rst`.
 
 ![Outputs at code 128, typical corner, from `make run` (the midband bench, extracted core)](doc/midband_outputs.png)
 
