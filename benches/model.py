@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -13,7 +14,7 @@ import oveq_model_fit as fit  # noqa: E402
 from oveq_measure import MeasureError  # noqa: E402
 
 FIT_CODES = (0, 64, 255)
-CHECK_CODES = (16, 128, 224)
+CHECK_CODES = (15, 85, 170)
 ENABLE_S = 2e-6
 
 # frequency runs as in the coverage bench: 25 cycles, the last 10 measured
@@ -32,6 +33,12 @@ SLICER_AMP_MV = 22
 SLICER_ON_S = 20e-6
 SLICER_SPAN_S = 10e-6
 
+# slicer threshold: the input grows by 2^(1/8) a cycle from 13 octaves below 22 mV, 5 us after enable
+THRESHOLD_FREQS = (20e3, 2e6)
+RAMP_OCTAVES = 13
+RAMP_STEPS_PER_OCTAVE = 8
+RAMP_DELAY_S = 5e-6
+
 # search targets (range_hi, Hz); two more sit midway between two codes near 20 kHz and 200 kHz
 TARGETS = [
     (0, 20e3), (0, 35e3), (0, 60e3), (0, 100e3), (0, 150e3), (0, 200e3),
@@ -39,6 +46,9 @@ TARGETS = [
 ]
 MIDWAY_NEAR = [(0, 20e3), (1, 200e3)]
 REFERENCE_CYCLE_LIMIT = 60000
+
+# vi is recorded for 64 target cycles after done, twice the cycles that the measurement needs
+RECORD_REFERENCE_CYCLES = 8 * 64
 
 PARALLEL_RUNS = 2
 CELLS_FILE = "standard_cells.spice"
@@ -50,7 +60,7 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; run through signoff")
@@ -78,10 +88,15 @@ def standard_cells(folder, decks):
     (Path(folder) / CELLS_FILE).write_text("\n\n".join(blocks) + "\n", encoding="ascii")
 
 
-def oscillator_deck(env, name, range_hi, code, cycles):
+def oscillator_deck(env, name, range_hi, code, cycles, slicer_input=False):
     freq = estimate_hz(range_hi, code)
     step = 1 / (100 * freq)
     stop = ENABLE_S + cycles / freq
+    saves, lets, vectors = "i_p i_n", "let vi = v(i_p)-v(i_n)", "vi"
+    if slicer_input:
+        saves += " q_p xdut.an"
+        lets += "\nlet va = v(q_p)-v(xdut.an)"
+        vectors += " va"
     return f"""OVEQ model fit: {name}, range_hi {range_hi}, code {code}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -91,12 +106,12 @@ def oscillator_deck(env, name, range_hi, code, cycles):
 .include {ROOT}/benches/drive.spice
 .control
 set num_threads=1
-save i_p i_n
+save {saves}
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
-let vi = v(i_p)-v(i_n)
+{lets}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt vi
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
@@ -145,6 +160,50 @@ echo "edge_us = $&edge_us"
 """
 
 
+# the source grows by theta per second from td, and the slicer's input cycles are measured from td
+def threshold_deck(env, name, freq):
+    period = 1 / freq
+    start = SLICER_ON_S + RAMP_DELAY_S
+    cycles = RAMP_OCTAVES * RAMP_STEPS_PER_OCTAVE
+    theta = -freq * math.log(2) / RAMP_STEPS_PER_OCTAVE
+    return f"""OVEQ model fit: slicer threshold at {freq:g} Hz
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {CELLS_FILE}
+.param fsig={freq} amp_mv={SLICER_AMP_MV / 2 ** RAMP_OCTAVES:.9g} ton={SLICER_ON_S}
+
+* source and node capacitance as in the slicer bench
+.param rnet={{1e10/fsig}} cnet=10p
+.param lag={{6.2832e10*cnet}} vstart={{amp_mv*1e-3*sqrt(1+lag*lag)}}
+
+vsup vdd 0 {{vdd}}
+vload vload 0 {{vdd}}
+vsp srcp 0 sin(0.4 {{vstart}} {{fsig}} {start:.9g} {theta:.9g} 0)
+vsn srcn 0 sin(0.4 {{vstart}} {{fsig}} {start:.9g} {theta:.9g} 180)
+rnp srcp ap {{rnet}}
+rnn srcn an {{rnet}}
+cnp ap 0 {{cnet}}
+cnn an 0 {{cnet}}
+von ondrive 0 pulse(0 {{vdd}} {{ton}} 1n 1n 1 2)
+ron ondrive on 1k
+
+xdut vdd 0 ap an on clk slicer
+cclk clk 0 5f
+xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save clk ap an
+tran {period / 400:.4g} {start + cycles * period:.9g} 0 {period / 200:.4g}
+let va = v(ap)-v(an)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(clk) va
+.endc
+.end
+"""
+
+
 def run_ngspice(folder, name, text):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text, encoding="ascii")
@@ -180,8 +239,11 @@ def transistor_runs(env, folder):
         for code in sorted(FIT_CODES + CHECK_CODES):
             name = f"freq_r{range_hi}_c{code}"
             jobs[name] = oscillator_deck(env, name, range_hi, code, FREQ_CYCLES)
-    jobs["startup"] = oscillator_deck(env, "startup", STARTUP_RANGE, STARTUP_CODE, STARTUP_CYCLES)
+    jobs["startup"] = oscillator_deck(env, "startup", STARTUP_RANGE, STARTUP_CODE, STARTUP_CYCLES,
+                                      slicer_input=True)
     jobs["slicer"] = slicer_deck(env)
+    for freq in THRESHOLD_FREQS:
+        jobs[threshold_name(freq)] = threshold_deck(env, threshold_name(freq), freq)
     standard_cells(folder, jobs.values())
 
     # longest runs first, so that the two workers finish close together
@@ -190,6 +252,18 @@ def transistor_runs(env, folder):
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(run_ngspice, folder, name, jobs[name]) for name in order}
         return {name: future.result() for name, future in futures.items()}
+
+
+def threshold_name(freq):
+    return f"slicer_threshold_{freq / 1e3:g}k"
+
+
+def slicer_thresholds(folder, supply):
+    thresholds = {}
+    for freq in THRESHOLD_FREQS:
+        wave = fit.read_slicer_record(Path(folder) / f"{threshold_name(freq)}.txt")
+        thresholds[freq] = fit.slicer_threshold(wave, SLICER_ON_S + RAMP_DELAY_S, freq, supply)
+    return thresholds
 
 
 def frequency_rows(folder):
@@ -207,7 +281,7 @@ def frequency_rows(folder):
 
 # icarus
 
-def search(folder, plusargs, fitted):
+def search(folder, parameters, fitted):
     binary = Path(folder) / "search_tb.vvp"
     sources = [ROOT / "sv" / "oveq_ctrl.sv", ROOT / "sv" / "oveq_model.sv",
                ROOT / "benches" / "search_tb.sv"]
@@ -220,26 +294,40 @@ def search(folder, plusargs, fitted):
     for range_hi, near in MIDWAY_NEAR:
         targets.append((range_hi, fit.midway_target(*fitted[range_hi], near)[0]))
 
+    plusargs = [f"+{name}={value:.9g}" for name, value in parameters.items()]
     results = []
-    for range_hi, target in targets:
+    for index, (range_hi, target) in enumerate(targets):
+        record = Path(folder) / f"search_r{range_hi}_{index}.txt"
+        record.unlink(missing_ok=True)
         arguments = [f"+target_hz={target:.9g}", f"+range_hi={range_hi}",
-                     f"+cycle_limit={REFERENCE_CYCLE_LIMIT}", *plusargs]
+                     f"+cycle_limit={REFERENCE_CYCLE_LIMIT}", f"+record={record.name}",
+                     f"+record_cycles={RECORD_REFERENCE_CYCLES}", *plusargs]
         result = subprocess.run(["vvp", "-N", str(binary), *arguments], cwd=folder,
                                 capture_output=True, text=True)
-        found = re.search(r"^result code (\d+) freq_hz (\S+) cycles (\d+)$", result.stdout, re.M)
+        found = re.search(r"^result code (\d+) cycles (\d+)$", result.stdout, re.M)
         if result.returncode != 0 or not found:
             lines = (result.stdout + result.stderr).strip().splitlines()
             raise BenchError(f"search for {target:.6g} Hz in range {range_hi} failed: "
                              f"{lines[-1] if lines else 'no output'}")
-        code, freq, cycles = int(found.group(1)), float(found.group(2)), int(found.group(3))
-
-        # the model must run the fitted law, or the plusargs did not reach it
-        expected = float(fit.law(code, *fitted[range_hi]))
-        if abs(freq - expected) > 1e-6 * expected:
-            raise BenchError(f"the model runs at {freq:.6g} Hz at code {code}, "
-                             f"the fitted law gives {expected:.6g} Hz")
+        check_parameters(result.stdout, parameters)
+        code, cycles = int(found.group(1)), int(found.group(2))
+        freq = fit.output_frequency(fit.read_output_record(record))
         results.append((range_hi, target, code, freq, cycles))
     return results
+
+
+# the model must hold the fitted figures, or the plusargs did not reach it
+def check_parameters(output, parameters):
+    held = {}
+    for line in re.findall(r"^model (.*)$", output, re.M):
+        fields = line.split()
+        held.update({name: float(value) for name, value in zip(fields[::2], fields[1::2])})
+    for name, value in parameters.items():
+        if name not in held:
+            raise BenchError(f"the search testbench does not print the model's {name}")
+        expected = float(f"{value:.9g}")
+        if abs(held[name] - expected) > 1e-8 * abs(expected):
+            raise BenchError(f"the model holds {name} = {held[name]:.9g}, the fit gives {value:.9g}")
 
 
 def main():
@@ -264,37 +352,52 @@ def main():
                   f"model {model / 1e3:.4f} kHz, error {error:.3f} %")
 
     # start-up and slicer
-    wave = measure.read_wave(Path(folder) / "startup.txt", ["vi"])
+    wave = measure.read_wave(Path(folder) / "startup.txt", ["vi", "va"])
     envelope = fit.measure_envelope(wave, ENABLE_S, FINAL_FROM, FINAL_TO)
+    slicer_input = fit.measure_envelope({"time": wave["time"], "vi": wave["va"]}, ENABLE_S,
+                                        FINAL_FROM, FINAL_TO)
     print(f"start-up range {STARTUP_RANGE} code {STARTUP_CODE}: {envelope['amp_mvpp']:.2f} mVpp, "
-          f"start {envelope['start_fraction']:.3f}, tau {envelope['tau_cycles']:.2f} cycles")
+          f"start {envelope['start_fraction']:.3f}, tau {envelope['tau_cycles']:.2f} cycles, "
+          f"slicer input A+ - A- {slicer_input['amp_mvpp']:.2f} mVpp")
     wake_us = measured(outputs["slicer"], "wake_us", "slicer run")
     edge_us = measured(outputs["slicer"], "edge_us", "slicer run")
     print(f"slicer: release {wake_us:.3f} us, first edge {edge_us:.3f} us after enable")
 
-    plusargs = [
-        f"+f_full_low={fitted[0][0]:.9g}", f"+c_low={fitted[0][1]:.9g}",
-        f"+f_full_high={fitted[1][0]:.9g}", f"+c_high={fitted[1][1]:.9g}",
-        f"+base_low={fitted[0][2]:.9g}", f"+base_high={fitted[1][2]:.9g}",
-        f"+amp_mvpp={envelope['amp_mvpp']:.9g}",
-        f"+start_fraction={envelope['start_fraction']:.9g}",
-        f"+tau_cycles={envelope['tau_cycles']:.9g}",
+    # the model compares vi with one threshold, so the higher of the two is scaled from A to vi
+    thresholds = slicer_thresholds(folder, float(env["SIGNOFF_VDD"]))
+    for freq, threshold in thresholds.items():
+        print(f"slicer threshold at {freq / 1e3:g} kHz: A+ - A- {1e3 * threshold:.3f} mVpp")
+    slicer_min_mvpp = (1e3 * max(thresholds.values())
+                       * envelope["amp_mvpp"] / slicer_input["amp_mvpp"])
+    print(f"slicer threshold in vi: {slicer_min_mvpp:.3f} mVpp")
+
+    parameters = {
+        "f_full_low": fitted[0][0], "c_low": fitted[0][1],
+        "f_full_high": fitted[1][0], "c_high": fitted[1][1],
+        "base_low": fitted[0][2], "base_high": fitted[1][2],
+        "amp_mvpp": envelope["amp_mvpp"],
+        "start_fraction": envelope["start_fraction"],
+        "tau_cycles": envelope["tau_cycles"],
         # wake-up as the slicer bench gives it, enable to the first clock edge at 2 MHz
-        f"+wake_s={edge_us * 1e-6:.9g}",
-    ]
-    (Path(folder) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n", encoding="ascii")
+        "wake_s": edge_us * 1e-6,
+        "slicer_min_mvpp": slicer_min_mvpp,
+    }
+    (Path(folder) / "model_plusargs.txt").write_text(
+        "".join(f"+{name}={value:.9g}\n" for name, value in parameters.items()), encoding="ascii")
 
     # fitted law at every code, for the datasheet's curve
     fit.write_record(Path(folder) / "model_curve.txt",
                      [(range_hi, code, float(fit.law(code, *fitted[range_hi])))
                       for range_hi in fit.RANGES for code in range(fit.FULL_CODE + 1)])
 
-    # search with the logic
-    results = search(folder, plusargs, fitted)
+    # search with the logic, and the model's frequency after done
+    results = search(folder, parameters, fitted)
     errors, search_err_pct = fit.search_errors(results)
     for (range_hi, target, code, freq, cycles), error in zip(results, errors):
+        law = float(fit.law(code, *fitted[range_hi]))
         print(f"search range {range_hi} target {target / 1e3:.4f} kHz: code {code}, "
-              f"{freq / 1e3:.4f} kHz, error {error:.2f} %, done after {cycles} reference cycles")
+              f"{freq / 1e3:.4f} kHz measured (law {law / 1e3:.4f} kHz), error {error:.2f} %, "
+              f"done after {cycles} reference cycles")
 
     print(f"freq_err_pct = {freq_err_pct:.4g}")
     print(f"search_err_pct = {search_err_pct:.4g}")

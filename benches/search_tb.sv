@@ -7,6 +7,9 @@ module search_tb;
   integer cycle_limit;
   real    half_period_ns;
   integer cycle;
+  integer record_cycles;
+  string  record_name;
+  integer record = 0;
 
   logic       clk_ref = 1'b0;
   logic       en = 1'b0;
@@ -30,8 +33,9 @@ module search_tb;
   // reference clock at eight times the target
   initial begin
     if (!$value$plusargs("target_hz=%f", target_hz) || !$value$plusargs("range_hi=%d", range_arg)
-        || !$value$plusargs("cycle_limit=%d", cycle_limit))
-      $fatal(1, "need +target_hz=, +range_hi= and +cycle_limit=");
+        || !$value$plusargs("cycle_limit=%d", cycle_limit) || !$value$plusargs("record=%s", record_name)
+        || !$value$plusargs("record_cycles=%d", record_cycles))
+      $fatal(1, "need +target_hz=, +range_hi=, +cycle_limit=, +record= and +record_cycles=");
     half_period_ns = 1.0e9 / (8.0 * target_hz) / 2.0;
     range_hi = range_arg[0];
     forever #(half_period_ns) clk_ref = !clk_ref;
@@ -50,13 +54,30 @@ module search_tb;
     if (done !== 1'b1)
       $fatal(1, "done not asserted within %0d reference cycles, code %0d", cycle_limit, code_dac);
 
+    // vi from done on, for the frequency of the final code
+    record = $fopen(record_name, "w");
+    if (record == 0)
+      $fatal(1, "cannot write %0s", record_name);
+    $fdisplay(record, "time vi");
+    repeat (record_cycles) @(posedge clk_ref);
+    $fclose(record);
+    record = 0;
+
     // the result must hold with the slicer gated off
-    repeat (64) @(posedge clk_ref);
     if (done !== 1'b1 || slicer_on !== 1'b0)
       $fatal(1, "done %b, slicer_on %b after the search", done, slicer_on);
-    $display("result code %0d freq_hz %.9e cycles %0d", code_dac, model.frequency(range_hi, code_dac),
-             cycle);
+    $display("model f_full_low %.9e c_low %.9e base_low %.9e f_full_high %.9e c_high %.9e base_high %.9e",
+             model.f_full_low, model.c_low, model.base_low, model.f_full_high, model.c_high,
+             model.base_high);
+    $display("model amp_mvpp %.9e start_fraction %.9e tau_cycles %.9e wake_s %.9e slicer_min_mvpp %.9e",
+             model.amp_mvpp, model.start_fraction, model.tau_cycles, model.wake_s,
+             model.slicer_min_mvpp);
+    $display("result code %0d cycles %0d", code_dac, cycle);
     $finish;
   end
+
+  always @(vi_mv)
+    if (record != 0)
+      $fdisplay(record, "%.12e %.9e", $realtime * 1.0e-9, vi_mv * 1.0e-3);
 
 endmodule

@@ -218,3 +218,57 @@ def measure_envelope(wave, enable, first, last):
         "tau_cycles": tau,
         "freq_hz": 1.0 / period,
     }
+
+
+# model output after the search
+
+# whole cycles of vi that the search testbench must record after done
+OUTPUT_CYCLES = 32
+
+
+def read_output_record(path):
+    return measure.read_wave(path, ["vi"])
+
+
+# the model holds vi for a sixteenth of a cycle at a time, so every cycle crosses the level
+# at the same step and the mean period is exact to the 1 ps rounding of the steps
+def output_frequency(wave, cycles=OUTPUT_CYCLES):
+    t, vi = wave["time"], wave["vi"]
+    level, band = measure.threshold(t, vi, t[0], t[-1])
+    crossings = measure.rising_crossings(t, vi, level, band)
+    if len(crossings) < cycles + 1:
+        raise MeasureError(f"vi: {max(len(crossings) - 1, 0)} whole cycles after done, "
+                           f"{cycles} needed")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+# slicer threshold
+
+# clock and input of the slicer run, with ngspice's name for the clock column
+def read_slicer_record(path):
+    wave = measure.read_wave(path, ["v(clk)", "va"])
+    wave["clk"] = wave.pop("v(clk)")
+    return wave
+
+
+# peak to peak of va in the first cycle from which the slicer gives exactly one clock edge in
+# every cycle up to the end of a rising ramp of the input, cycles counted from start at freq
+def slicer_threshold(wave, start, freq, supply):
+    t, clk, va = wave["time"], wave["clk"], wave["va"]
+    count = int(math.floor((t[-1] - start) * freq * (1 + 1e-9)))
+    if not t[0] <= start or count < 2:
+        raise MeasureError(f"the record holds {max(count, 0)} whole cycles after {start:g} s, "
+                           f"two or more are needed")
+    bounds = start + np.arange(count + 1) / freq
+
+    edges = measure.rising_crossings(t, clk, supply / 2, supply / 4)
+    per_cycle = np.histogram(edges, bins=bounds)[0]
+    amplitude = measure.cycle_peak_to_peak(t, va, bounds)
+    if per_cycle[-1] != 1:
+        raise MeasureError(f"the slicer gives {per_cycle[-1]} edges in the last cycle, "
+                           f"at {1e3 * amplitude[-1]:.4g} mVpp")
+    broken = np.flatnonzero(per_cycle != 1)
+    if not len(broken):
+        raise MeasureError(f"the slicer gives an edge in every cycle from the first, "
+                           f"at {1e3 * amplitude[0]:.4g} mVpp, so its threshold lies below the ramp")
+    return float(amplitude[broken[-1] + 1])

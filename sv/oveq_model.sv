@@ -11,6 +11,9 @@ module oveq_model (
   output logic       slicer_clk
 );
 
+  // The figures below are defaults for runs without plusargs. The model bench passes every one
+  // of them, the slicer threshold included, as fitted to the transistor runs at its corner.
+
   // frequency law per range: f = F x g(c x) / g(c), x = (base + code) / (base + 255)
   real f_full_low = 290.0e3;
   real c_low = 0.05;
@@ -24,7 +27,8 @@ module oveq_model (
   real start_fraction = 0.3;
   real tau_cycles = 4.0;
 
-  // slicer edges begin wake_s after its enable, and only above slicer_min_mvpp
+  // slicer edges begin wake_s after its enable, and only once the envelope of vi reaches
+  // slicer_min_mvpp
   real wake_s = 2.0e-6;
   real slicer_min_mvpp = 5.0;
 
