@@ -698,7 +698,101 @@ the model's check error from 2.67 % to 2.07 % at tt (``model`` bench on a patche
 moves code 255, a fitting code, and c absorbed it. Bit 4 with the units of bit 3 leaves codes 0 and
 64 as they are and moves check code 16, where the model then missed by 41.6 % in the same kind of
 run (``dac_bit4_half``). With the base fitted as well, the full runs of ``signoff run`` still catch
-it on model_agreement.
+it on model_agreement. With the check codes of the next section the same fault moves code 85 (bits
+0, 2, 4 and 6), and the model misses the transistors there by 8.07 % in the low range and 8.23 % in
+the high range, against 1.90 % without the fault (``model`` bench at tt on a patched copy and on the
+clean netlist, extracted core).
+
+Check codes blind to the low DAC bits
+-------------------------------------
+
+The model was checked at codes 16, 128 and 224, which set bits 4 to 7 only. A fault in bits 0 to 3
+moves no check code and only shifts code 255 a little, which the fit absorbs. On the model's own
+law (F 290 kHz, c 0.3, base 10), bit 3 with no units leaves the worst check code 2.24 % off and
+bit 2 1.11 %, both inside the 3 % of model_agreement, while the model would miss the transistors
+at code 8 by 80 %. The check codes are now 15, 85 and 170, which between them set every bit. On the same
+law an open bit now moves a check code by 4.15 % (bit 0) to 114 % (bit 7), which
+``test_open_dac_bit_misses_a_check_code`` asserts for each bit.
+
+With the new codes the clean netlist gives these worst check errors (``model`` bench, extracted
+core, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_agreement (limit 3 %)
+     - Worst check code
+   * - tt
+     - 1.90 %
+     - 15, low range
+   * - slow
+     - 1.75 %
+     - 15, low range
+   * - fast
+     - 1.99 %
+     - 15, low range
+
+At every corner the worst check code is 15, the one nearest the fitting code 0, and the fit misses
+it by 1.50 % to 1.99 % in the two ranges.
+
+Search frequency taken from the law
+-----------------------------------
+
+The search row read the model's frequency at the final code from the law itself
+(``model.frequency(range_hi, code)``), so it judged the code that the logic chose but never the
+oscillator output that the code gave. A model whose output did not follow its code would have
+passed. The search testbench now records vi for 64 target cycles after done, and the bench measures
+the mean period between the first and last rising crossings of that record, with at least 32 whole
+cycles required. The model holds vi for a sixteenth of a cycle at a time, so every cycle crosses the
+level at the same step, and the measured frequency matches the law to within 1e-8 at tt. The
+testbench also prints every figure that the model holds, and the bench compares them with the fit,
+so a plusarg that never reaches the model stops the bench. The search row reads 3.15 % at tt, 2.81 % at slow and
+3.35 % at fast, each time set by a target midway between two codes near 20 kHz or 200 kHz.
+
+Slicer threshold fixed at 5 mVpp
+--------------------------------
+
+The model gave slicer edges only once the envelope of vi reached 5 mVpp, a figure with no run
+behind it. The bench now drives the slicer alone (source and node capacitance as in the slicer
+bench) with a sine that grows by 2^(1/8) a cycle over 13 octaves up to 22 mV peak on each side,
+at 20 kHz and at 2 MHz. The threshold is the peak-to-peak of A+ - A- in the first cycle from which
+every cycle up to the end of the ramp gives exactly one clock edge, which resolves it to 9 %. The
+higher of the two thresholds is used and scaled into vi by the ratio of the final amplitudes of vi
+and A+ - A- in the start-up run of the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A+ - A- at 20 kHz (mVpp)
+     - A+ - A- at 2 MHz (mVpp)
+     - Threshold in vi (mVpp)
+   * - tt
+     - 1.317
+     - 0.604
+     - 0.560
+   * - slow
+     - 2.414
+     - 1.707
+     - 1.027
+   * - fast
+     - 0.392
+     - 0.466
+     - 0.199
+
+Every ramp went from no edges at all to one edge a cycle with no broken cycle in between. The
+fitted threshold lies five to twenty-five times below the old figure. The model's envelope passes
+both at its first step after enable, a sixteenth of a cycle, at every corner (9.0 mVpp at tt and
+9.5 mVpp at slow, where the start-up run fits a start of 0), so the search runs as it did with the
+fixed figure.
+
+Slicer input saved in every frequency run
+-----------------------------------------
+
+The first cut of the threshold fit added ``let va = v(q_p)-v(xdut.an)`` to every oscillator deck of
+the model bench, but only the start-up run saves those nodes, so ngspice stopped the frequency runs
+with ``RHS "v(q_p)-v(xdut.an)" invalid``. The vector is now defined in the start-up deck alone.
 
 Second harmonic from the proportional path
 ------------------------------------------
