@@ -42,22 +42,28 @@ spp   pfet_lvt  16    1     2        ap        yp        sub_top   vdd
 snp   pfet_lvt  16    1     2        an        yn        sub_top   vdd
 csp   pfet_lvt  4     0.35  1        comp_top  rangeb    vdda      vdd
 csn   nfet      2     0.15  1        comp_bot  range     vss       vss
-cpna1 nfet      1.2   0.35  1        yp        qsn       cpn_a     vss
-cpna2 nfet      1.2   0.35  1        cpn_a     qsn       comp_bot  vss
-cpnb1 nfet      1.2   0.35  1        yp        qsn       cpn_b     vss
-cpnb2 nfet      1.2   0.35  1        cpn_b     qsn       comp_bot  vss
-cppa1 pfet_lvt  1.6   1     1        yp        qsn       cpp_a     vdd
-cppa2 pfet_lvt  1.6   1     1        cpp_a     qsn       comp_top  vdd
-cppb1 pfet_lvt  1.6   1     1        yp        qsn       cpp_b     vdd
-cppb2 pfet_lvt  1.6   1     1        cpp_b     qsn       comp_top  vdd
-cnna1 nfet      1.2   0.35  1        yn        qsp       cnn_a     vss
-cnna2 nfet      1.2   0.35  1        cnn_a     qsp       comp_bot  vss
-cnnb1 nfet      1.2   0.35  1        yn        qsp       cnn_b     vss
-cnnb2 nfet      1.2   0.35  1        cnn_b     qsp       comp_bot  vss
-cnpa1 pfet_lvt  1.6   1     1        yn        qsp       cnp_a     vdd
-cnpa2 pfet_lvt  1.6   1     1        cnp_a     qsp       comp_top  vdd
-cnpb1 pfet_lvt  1.6   1     1        yn        qsp       cnp_b     vdd
-cnpb2 pfet_lvt  1.6   1     1        cnp_b     qsp       comp_top  vdd
+cpna1 nfet      1.35  0.35   1        yp        qsn       cpn_a     vss
+cpna2 nfet      1.35  0.35   1        cpn_a     qsn       comp_bot  vss
+cpnb1 nfet      1.35  0.35   1        yp        qsn       cpn_b     vss
+cpnb2 nfet      1.35  0.35   1        cpn_b     qsn       comp_bot  vss
+cppa1 pfet_lvt  1.8   1   1        yp        qsn       cpp_a     vdd
+cppa2 pfet_lvt  1.8   1   1        cpp_a     qsn       comp_top  vdd
+cppb1 pfet_lvt  1.8   1   1        yp        qsn       cpp_b     vdd
+cppb2 pfet_lvt  1.8   1   1        cpp_b     qsn       comp_top  vdd
+cnna1 nfet      1.35  0.35   1        yn        qsp       cnn_a     vss
+cnna2 nfet      1.35  0.35   1        cnn_a     qsp       comp_bot  vss
+cnnb1 nfet      1.35  0.35   1        yn        qsp       cnn_b     vss
+cnnb2 nfet      1.35  0.35   1        cnn_b     qsp       comp_bot  vss
+cnpa1 pfet_lvt  1.8   1   1        yn        qsp       cnp_a     vdd
+cnpa2 pfet_lvt  1.8   1   1        cnp_a     qsp       comp_top  vdd
+cnpb1 pfet_lvt  1.8   1   1        yn        qsp       cnp_b     vdd
+cnpb2 pfet_lvt  1.8   1   1        cnp_b     qsp       comp_top  vdd
+clt   pfet_lvt  1     0.35  1        clow_top  range     vdda      vdd
+clb   nfet      0.42  0.15  1        clow_bot  rangeb    vss       vss
+clpn  nfet      0.5   3.65  1        yp        qsn       clow_bot  vss
+clpp  pfet_lvt  0.5   7.7     1        yp        qsn       clow_top  vdd
+clnn  nfet      0.5   3.65  1        yn        qsp       clow_bot  vss
+clnp  pfet_lvt  0.5   7.7     1        yn        qsp       clow_top  vdd
 s1p   nfet      10    0.15  2        ap        rangeb    c1p       vss
 s1n   nfet      10    0.15  2        an        rangeb    c1n       vss
 s2ap  nfet      10    0.15  2        ap        rangeb    c2ap      vss
@@ -92,12 +98,12 @@ ROWS = [
     ("trim_sub_sources", "* tss tsd tsd tsm * | * tsd tsd *"),
     ("trim_replica", "+ trd trd +"),
     ("trim_pairs", "+ app anp anp app + | + snp spp spp snp +"),
-    ("compensation_p", "csp | cppa1 cppa2 cnpa2 cnpa1 cnpb1 cnpb2 cppb2 cppb1"),
+    ("compensation_p", "csp | cppa1 cppa2 cnpa2 cnpa1 cnpb1 cnpb2 cppb2 cppb1 | clt | clpp clnp"),
     ("network_p", "+ r1np r1pp + | + r2np r2pp r2pp r2np +"),
     ("gain_p", "+ gpp gnp gnp gpp gpp gnp gnp gpp gpp gnp gnp + | tap | + gnp gpp gpp gnp gnp gpp gpp gnp gnp gpp gpp +"),
     ("gain_n", "+ gpn gnn gnn gpn gpn gnn gnn gpn gpn gnn gnn + | tap | + gnn gpn gpn gnn gnn gpn gpn gnn gnn gpn gpn +"),
     ("network_n", "+ r1pn r1nn + | + r2pn r2nn r2nn r2pn +"),
-    ("compensation_n", "csn | cpna1 cpna2 cnna2 cnna1 cnnb1 cnnb2 cpnb2 cpnb1 | hd hpm | hnm"),
+    ("compensation_n", "csn | cpna1 cpna2 cnna2 cnna1 cnnb1 cnnb2 cpnb2 cpnb1 | clb | clpn clnn | hd hpm | hnm"),
     ("switches", "s1p | s2ap | s2yp | s2yn | s2an | s1n"),
     ("hold", "hps | hy | hns | rbn ebn"),
     ("sinks", "+ tkp tkn + | * tdc *"),

@@ -14,10 +14,16 @@ xm_qnan o_qn an vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 p
 xm_qnap o_qn an vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnyn o_qn yp vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.35 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xm_qnyp o_qn yp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm_lqpn o_qp o_qp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ load g/2
-xm_lqpp o_qp o_qp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_lqnn o_qn o_qn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm_lqnp o_qn o_qn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* load g/2 for the difference and g for the common mode: a diode of 3g/4 against a cross-coupled g/4,
+* so the common-mode loop through the compensation and the gain stage has half the gain
+xm_lqpn o_qp o_qp vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm_lqpp o_qp o_qp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm_lqnn o_qn o_qn vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.35 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm_lqnp o_qn o_qn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xm_xqpn o_qp o_qn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_xqpp o_qp o_qn vdda vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_xqnn o_qn o_qp vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm_xqnp o_qn o_qp vdda vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xc_dqp o_qp vss sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64 $ 43 ff, the load that the squarer couplings put on these outputs before
 xc_dqn o_qn vss sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64
 
