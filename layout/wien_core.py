@@ -60,10 +60,10 @@ cnpb1 pfet_lvt  1.8   1   1        yn        qsp       cnp_b     vdd
 cnpb2 pfet_lvt  1.8   1   1        cnp_b     qsp       comp_top  vdd
 clt   pfet_lvt  1     0.35  1        clow_top  range     vdda      vdd
 clb   nfet      0.42  0.15  1        clow_bot  rangeb    vss       vss
-clpn  nfet      0.5   3.65  1        yp        qsn       clow_bot  vss
-clpp  pfet_lvt  0.5   7.7     1        yp        qsn       clow_top  vdd
-clnn  nfet      0.5   3.65  1        yn        qsp       clow_bot  vss
-clnp  pfet_lvt  0.5   7.7     1        yn        qsp       clow_top  vdd
+clpn  nfet      0.5   6  1        yp        qsn       clow_bot  vss
+clpp  pfet_lvt  0.5   4.2     1        yp        qsn       clow_top  vdd
+clnn  nfet      0.5   6  1        yn        qsp       clow_bot  vss
+clnp  pfet_lvt  0.5   4.2     1        yn        qsp       clow_top  vdd
 s1p   nfet      10    0.15  2        ap        rangeb    c1p       vss
 s1n   nfet      10    0.15  2        an        rangeb    c1n       vss
 s2ap  nfet      10    0.15  2        ap        rangeb    c2ap      vss

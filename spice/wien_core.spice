@@ -74,10 +74,10 @@ xm_cnpb2 cnp_b qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=1 ad=0.522 a
 * so a few percent of g2 does, and at that size the trip point of a long device does no harm
 xm_clt clow_top range vdda vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_clb clow_bot rangeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_clpn yp qsn clow_bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.65 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ set by the quadrature bench near 200 khz
-xm_clpp yp qsn clow_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.7 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_clnn yn qsp clow_bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.65 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_clnp yn qsp clow_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=7.7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_clpn yp qsn clow_bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ set by the quadrature bench near 200 khz
+xm_clpp yp qsn clow_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_clnn yn qsp clow_bot vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm_clnp yn qsp clow_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * high-range capacitors
 xc_c1p ap vss sky130_fd_pr__cap_mim_m3_1 w=30.8 l=30.8 $ 1.9 pf, with the node capacitance at a the two outputs come out equal
