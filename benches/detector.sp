@@ -12,7 +12,8 @@ OVEQ detector: set point and gain of the amplitude detector on its own
 .param ry={1/g2} ra={1/(0.47*g2)}
 
 * a sits 18 mv above y in the nominal core and -50 mv to +70 mv over mismatch
-.param vpp_mv=40 verr=1.2 a_offset_mv=18
+* scale_i and scale_q set the in-phase and quadrature drive apart, for the channel balance
+.param vpp_mv=40 verr=1.2 a_offset_mv=18 scale_i=1 scale_q=1
 
 .csparam tstop={ncycles*period}
 .csparam tmax={period/100}
@@ -57,10 +58,12 @@ xm_tn trip trip 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.35 ad=6.96 as=6.96 pd=48.58
 xm_tp trip trip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * y and a in quadrature, y+ - y- and a+ - y+ each at vpp_mv, a above y as in the core
-vyp yp_s trip sin(0 {vpp_mv*0.25e-3} {fsig} 0 0 0)
-vyn yn_s trip sin(0 {vpp_mv*0.25e-3} {fsig} 0 0 180)
-vap ap_s trip sin({a_offset_mv*1e-3} {vpp_mv*0.559e-3} {fsig} 0 0 -63.43)
-van an_s trip sin({a_offset_mv*1e-3} {vpp_mv*0.559e-3} {fsig} 0 0 116.57)
+vyp yp_s trip sin(0 {scale_i*vpp_mv*0.25e-3} {fsig} 0 0 0)
+vyn yn_s trip sin(0 {scale_i*vpp_mv*0.25e-3} {fsig} 0 0 180)
+vap ap_s ap_y sin({a_offset_mv*1e-3} {scale_q*vpp_mv*0.5e-3} {fsig} 0 0 -90)
+vapy ap_y trip sin(0 {scale_i*vpp_mv*0.25e-3} {fsig} 0 0 0)
+van an_s an_y sin({a_offset_mv*1e-3} {scale_q*vpp_mv*0.5e-3} {fsig} 0 0 90)
+vany an_y trip sin(0 {scale_i*vpp_mv*0.25e-3} {fsig} 0 0 180)
 ryp yp_s yp {ry}
 ryn yn_s yn {ry}
 rap ap_s ap {ra}
@@ -93,6 +96,7 @@ save verr#branch vpa#branch vps#branch
 let amplitudes = vector(5)*10 + 20
 let ierr = vector(5)
 let iprop = vector(5)
+let ierr_alone = vector(2)
 let index = 0
 while index < 5
   let vpp_now = amplitudes[index]
@@ -106,6 +110,22 @@ while index < 5
   let iprop[index] = isub_now - iadd_now
   let index = index + 1
 end
+
+* channel balance: each output alone at the power of both at 40 mvpp, the
+* difference in err read as amplitude, positive where the in-phase channel reads high
+alterparam vpp_mv = 40
+alterparam scale_i = 1.41421
+alterparam scale_q = 0
+reset
+tran $&tmax $&tstop 0 $&tmax
+meas tran ierr_now avg verr#branch from=$&tfrom to=$&tstop
+let ierr_alone[0] = ierr_now
+alterparam scale_i = 0
+alterparam scale_q = 1.41421
+reset
+tran $&tmax $&tstop 0 $&tmax
+meas tran ierr_now avg verr#branch from=$&tfrom to=$&tstop
+let ierr_alone[1] = ierr_now
 
 * set point where the err current crosses zero, on a square-law scale between the bracketing runs
 let low = 0
@@ -127,6 +147,8 @@ let setpoint_mvpp = sqrt(square)
 let gain_na_mv = 1e9*(ierr[3]-ierr[1])/20
 let prop_gain_na_mv = 1e9*(iprop[1]-iprop[3])/20
 let err_40_na = 1e9*ierr[2]
-print setpoint_mvpp gain_na_mv prop_gain_na_mv err_40_na
+
+let balance_mvpp = 1e9*(ierr_alone[0]-ierr_alone[1])/gain_na_mv
+print setpoint_mvpp gain_na_mv prop_gain_na_mv err_40_na balance_mvpp
 .endc
 .end

@@ -847,3 +847,125 @@ the different start-ups with the slicer on and off: the tenth rising crossing mo
 25th by 18 ns. Counted over cycles 40 to 55 of a 60-cycle run, the same point reads 0.0038 %
 (``signoff sim signoff/oveq.toml slicer_shift --corner slow --at code=255 --at range_hi=1``). The
 bench now counts over cycles 40 to 55.
+
+Balance plates on Y- and A-
+---------------------------
+
+Y+ carries two coupled detector inputs (in-phase and quadrature), Y- and A+ one each and A- none.
+Y- and A- were balanced by MIM plates to vss of about the area-equivalent capacitance, which copy
+neither the conductance of the bias channel seen through the coupling capacitor nor the bottom plate
+and gate behind it. With the four nodes driven by 40 mVpp quadrature sines and the detector alone
+(hand run of the detector testbench's circuit, tt, high range, schematic), the load at f0 was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector
+     - f0
+     - Y+ less Y-
+     - A+ less A-
+   * - plates
+     - 200 kHz (code 4)
+     - 7.3 fF, 50 nS
+     - -1.3 fF, 70 nS
+   * - plates
+     - 2 MHz (code 137)
+     - 2.2 fF, 290 nS
+     - -8.1 fF, 381 nS
+   * - dummy inputs
+     - 200 kHz (code 4)
+     - -2.6 fF, -19 nS
+     - 9.0 fF, 1.6 nS
+   * - dummy inputs
+     - 2 MHz (code 137)
+     - -1.5 fF, -165 nS
+     - 5.6 fF, 52 nS
+
+The plates are replaced by dummy inputs of the working structure on Y- and A-: the same 300 fF
+coupling capacitor with its bottom plate on a gate node, the same two-device channel from vb and an
+input device of the same size. The dummy gate is a source follower on one unit of iamp/32, with its
+well on its source like the working inputs, so it draws about 30 nA. A working input's source
+follows its gate through the degeneration (about 0.85 of the gate swing with one side driven), while the
+follower's source follows more closely, so the dummy on A- shows up to 9 fF less than the quadrature
+input on A+. The conductance of A- now matches that of A+, and the conductance difference on Y
+falls to less than half.
+
+Detector set point over mismatch
+--------------------------------
+
+The quadrature testbench (tt, 20 mismatch samples in each range, extracted Wien core) gave an
+in-phase amplitude of 29.3 mVpp in one sample against the 30 mVpp limit and a quadrature amplitude
+of up to 46.2 mVpp. The in-phase and quadrature amplitudes of a sample moved together (standard
+deviation 3.9 mVpp of their mean, 1.5 mVpp of their difference), and the same samples were low or
+high in both ranges, so the spread came from the set point and not from a split between the
+channels. The detector testbench alone over 20 samples (``signoff sim signoff/oveq.toml detector
+--corner tt --schematic --samples 20``) put the set point between 30.0 mVpp and 51.9 mVpp (standard
+deviation 5.0 mVpp).
+
+The kit gives the lvt PMOS a threshold mismatch of 10.9 mV um against 3.4 mV um for the standard
+NMOS, and every current in the cells and the comparison is in weak inversion, where 1 mV is 3 % of
+current. The largest terms were the lvt PMOS halves of the squaring cells and their reference
+(12 um2), the comparison diodes ``xm_dsd`` and ``xm_drd`` (4 um2) and the integrator pair (1 um2),
+whose offset shifts dsum against dref and so the set point of both outputs. These are now 32/1.5,
+8/2 and 4/4, with W/L kept where the operating point depends on it. The input pairs are 16/2 in
+place of 8/1 and the degeneration resistors 1 um wide at the same 280 kohm. The larger input gates
+lower the coupling ratio from 0.89 to 0.86 at 200 kHz, which the other changes offset, and the
+detector testbench reads the same set point as before (39.7 mVpp, tt, schematic).
+
+The same detector testbench over 20 samples then puts the set point between 36.2 mVpp and 45.3 mVpp
+(standard deviation 2.7 mVpp). Its channel balance (each output alone at the power of both, read as
+amplitude) did not improve, with a standard deviation of 3.2 mVpp against 2.5 mVpp before. The
+quadrature testbench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Low range, before
+     - Low range, after
+     - High range, before
+     - High range, after
+   * - in-phase amplitude (mVpp)
+     - 29.3 to 43.4
+     - 31.5 to 44.7
+     - 30.9 to 45.3
+     - 32.9 to 45.5
+   * - quadrature amplitude (mVpp)
+     - 31.6 to 46.2
+     - 33.1 to 46.1
+     - 31.0 to 45.4
+     - 33.0 to 45.0
+   * - phase, mean (min to max) (deg)
+     - 88.32 (87.37 to 89.05)
+     - 88.33 (87.35 to 89.06)
+     - 89.18 (86.99 to 91.05)
+     - 89.22 (87.10 to 91.15)
+   * - DC offset of q (mV)
+     - -29.6 to 22.7
+     - -29.8 to 22.8
+     - -15.0 to 12.8
+     - -15.2 to 12.8
+
+Both amplitude rows are met, but the lowest in-phase sample (31.5 mVpp) is still within 2 mVpp of
+its limit. The common spread in the quadrature testbench fell only from 3.9 mVpp to 3.3 mVpp
+(standard deviation), much less than the detector's own, so most of what remains comes from the
+circuit around the detector. The sum mirror ``xm_ssd`` and ``xm_ssm`` (lvt, 8 um2) still carries a
+large share of the detector's own spread, but it sets the speed of the proportional path and was
+left as it is.
+
+Larger cell devices slowed the detector
+---------------------------------------
+
+Three of the first sizes for matching changed the detector's response and were withdrawn. Figures
+are from the detector testbench (tt, schematic) unless stated.
+
+- PMOS-half mirrors of 32/4 in place of 16/2 raised the set point from 39.7 mVpp to 47.9 mVpp at
+  code 172 in the low range (176 kHz), and to 41.6 mVpp against 40.3 mVpp at code 0. The mirror
+  diodes carry about one unit, and four times the gate puts their pole near the oscillation
+  frequency.
+- Cell NMOS devices of 32 um2 (8/4 or 16/2) raised the set point at code 255 in the high range
+  (3 MHz) from 43.1 mVpp to 48.0 mVpp (16/2) and 48.4 mVpp (8/4), and 4/4 and 6/3 gave 46.3 mVpp
+  and 46.0 mVpp. In the startup testbench at the slow corner, code 255, high range (extracted core)
+  the outputs then settled between 50.4 mVpp and 54.9 mVpp. The cell NMOS stays at 4/2.
+- Integrator mirrors of 4/16 in place of 2/8 gave a limit cycle in the same startup case, with an
+  envelope of 15.8 % and 62 cycles to settle.

@@ -68,10 +68,14 @@ xm_ch_qa1 vb vch ch_qa vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.121
 xm_ch_qa2 ch_qa vch g_qa vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ch_qb1 vb vch ch_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ch_qb2 ch_qb vch g_qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_dy1 vb vch ch_dy vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_dy2 ch_dy vch g_dy vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_da1 vb vch ch_da vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ch_da2 ch_da vch g_da vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input coupling, top plates on the network
 * a sits tens of mv off y over mismatch, so every input is coupled
-xc_ia yp g_ia sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 ff, about ten times the gate
+xc_ia yp g_ia sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25 $ 300 ff, the gate keeps 0.86 of the swing at 200 khz
 xc_ib yn g_ib sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xc_qa ap g_qa sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xc_qb yp g_qb sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
@@ -79,21 +83,31 @@ cp_ia g_ia vss 15f $ estimate, bottom plate
 cp_ib g_ib vss 15f $ estimate, bottom plate
 cp_qa g_qa vss 15f $ estimate, bottom plate
 cp_qb g_qb vss 15f $ estimate, bottom plate
-xc_dyn yn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ y- and a- carry what the second coupled input puts on y+ and a+
-xc_dan an vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+
+* dummy inputs, so y- and a- carry what the second coupled input puts on y+ and a+
+* each gate is a follower on one unit, so its source moves with it as the degenerated
+* pair's source does, and it draws about 30 na
+xc_dy yn g_dy sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xc_da an g_da sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+cp_dy g_dy vss 15f $ estimate, bottom plate
+cp_da g_da vss 15f $ estimate, bottom plate
+xm_dy vss g_dy s_dy s_dy sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_dys s_dy psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_da vss g_da s_da s_da sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_das s_da psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * transconductors, i = v / r with r about four times 2 nut / gm
 * each input device has its own well, so the body effect does not scale the transconductance
 xm_tia1 ti_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 ua
 xm_tib1 ti_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_ia x_i g_ia ti_a ti_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_ib d_ib g_ib ti_b ti_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr_i ti_a ti_b vss sky130_fd_pr__res_high_po w=0.35 l=280 $ 255 kohm, amplitude centred between the fast corner and the mismatch samples
+xm_ia x_i g_ia ti_a ti_a sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the area of 8/1, same w/l
+xm_ib d_ib g_ib ti_b ti_b sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr_i ti_a ti_b vss sky130_fd_pr__res_high_po w=1 l=859.4 $ 280 kohm, 1 um wide for matching
 xm_tqa1 tq_a pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_tqb1 tq_b pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm_qa x_q g_qa tq_a tq_a sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_qb d_qb g_qb tq_b tq_b sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr_q tq_a tq_b vss sky130_fd_pr__res_high_po w=0.35 l=280
+xm_qa x_q g_qa tq_a tq_a sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_qb d_qb g_qb tq_b tq_b sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xr_q tq_a tq_b vss sky130_fd_pr__res_high_po w=1 l=859.4
 
 * second output of each pair taken out of the first, so x carries 2 v / r
 * standard vt at l = 4: an lvt mirror at l = 2 gained 2 % over the 90 mv between its diode and x
@@ -141,14 +155,14 @@ xm_aq x_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.
 * squaring cells, weak inversion, i_n i_p = ib^2 so i_n + i_p = sqrt(j^2 + 4 ib^2)
 xm_sbs sb_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ib, one unit
 xm_sbc vbn vcp sb_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_sbn vbn vbn mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sbp pb vss mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gate on vss and wide, so x sits low enough for the pair drain
-xm_pbd pb pb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drain level as in the cells
+xm_sbn vbn vbn mid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a larger nmos slowed the cells and raised the amplitude at 3 mhz
+xm_sbp pb vss mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gate on vss and wide, so x sits low enough for the pair drain. lvt pmos matches worst, so four times the area
+xm_pbd pb pb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drain level as in the cells. 32/4 mirrors shifted the set point by a fifth
 xc_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xm_sin sum vbn x_i vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sip p_i vss x_i vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_sip p_i vss x_i vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm_sqn sum vbn x_q vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_sqp p_q vss x_q vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.75 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_sqp p_q vss x_q vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xm_pid p_i p_i vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_pim pim_c p_i vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm_pic sum vbn pim_c vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode: the copy loses a quarter to its drain voltage without it
@@ -171,8 +185,8 @@ xm_crf cr_c psmall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4
 xm_crc dref vcp cr_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparison of dsum with dref as a current ratio, weak inversion
-xm_dsd dsum dsum vl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_drd dref dref vl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_dsd dsum dsum vl vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its offset moves the set point of both outputs
+xm_drd dref dref vl vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_vld vl vl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lifts the pair sources clear of their tails
 
 * dac-scaled bias
@@ -211,8 +225,8 @@ xm_xadd prop_add ibias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=10 ad=23.2 as
 * both drains into matched diodes and every copy cascoded, so the err current
 * is zero where dsum equals dref
 xm_etl etop ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the first share, the envelope still crept after 80 cycles at ss and code 255
-xm_esub ea dsum etop vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_eadd eb dref etop vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_esub ea dsum etop vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the diodes. 4/16 loads gave a limit cycle at ss and code 255
+xm_eadd eb dref etop vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_ead ea ea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_ebd eb eb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_eam eam_c ea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
