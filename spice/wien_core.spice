@@ -53,22 +53,22 @@ xm_csn comp_bot range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 * high range: each half is two parallel pairs of series units at the channel lengths of the network,
 * so gc tracks g2 over the corners. units of twice the length matched no better and let the phase
 * move 3.5 deg between the slow and fast corners
-xm_cpna1 yp qsn cpn_a vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 $ gc set by the quadrature bench near 200 khz
-xm_cpna2 cpn_a qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xm_cpnb1 yp qsn cpn_b vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xm_cpnb2 cpn_b qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xm_cppa1 yp qsn cpp_a vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4 $ wider than the nmos, because the sense outputs settle about 28 mv above the network trip point
-xm_cppa2 cpp_a qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4
-xm_cppb1 yp qsn cpp_b vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4
-xm_cppb2 cpp_b qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4
-xm_cnna1 yn qsp cnn_a vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xm_cnna2 cnn_a qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xm_cnnb1 yn qsp cnn_b vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xm_cnnb2 cnn_b qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.28 l=0.35 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-xm_cnpa1 yn qsp cnp_a vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4
-xm_cnpa2 cnp_a qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4
-xm_cnpb1 yn qsp cnp_b vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4
-xm_cnpb2 cnp_b qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.71 l=1 ad=0.4959 as=0.4959 pd=4 ps=4
+xm_cpna1 yp qsn cpn_a vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3 $ gc set by the quadrature bench near 200 khz
+xm_cpna2 cpn_a qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xm_cpnb1 yp qsn cpn_b vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xm_cpnb2 cpn_b qsn comp_bot vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xm_cppa1 yp qsn cpp_a vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ n to p balance puts no dc into y at tt, and as much either way at sf and fs
+xm_cppa2 cpp_a qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xm_cppb1 yp qsn cpp_b vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xm_cppb2 cpp_b qsn comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xm_cnna1 yn qsp cnn_a vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xm_cnna2 cnn_a qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xm_cnnb1 yn qsp cnn_b vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xm_cnnb2 cnn_b qsp comp_bot vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.35 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
+xm_cnpa1 yn qsp cnp_a vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xm_cnpa2 cnp_a qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xm_cnpb1 yn qsp cnp_b vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xm_cnpb2 cnp_b qsp comp_top vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 
 * low range: one long device of each type a half. cy is about the same against ten times the c2,
 * so a few percent of g2 does, and at that size the trip point of a long device does no harm
