@@ -117,13 +117,13 @@ wrdata {name}.txt {vectors}
 """
 
 
-def slicer_deck(env):
-    period = 1 / SLICER_FREQ
-    return f"""OVEQ model fit: slicer wake-up
+# the slicer alone, driven as in the slicer bench; the source starts at delay and grows by theta per second
+def slicer_circuit(env, title, freq, amplitude_mv, delay, theta):
+    return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {CELLS_FILE}
-.param fsig={SLICER_FREQ} amp_mv={SLICER_AMP_MV} ton={SLICER_ON_S}
+.param fsig={freq} amp_mv={amplitude_mv:.9g} ton={SLICER_ON_S}
 
 * source and node capacitance as in the slicer bench
 .param rnet={{1e10/fsig}} cnet=10p
@@ -131,8 +131,8 @@ def slicer_deck(env):
 
 vsup vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
-vsp srcp 0 sin(0.4 {{vpeak}} {{fsig}} 0 0 0)
-vsn srcn 0 sin(0.4 {{vpeak}} {{fsig}} 0 0 180)
+vsp srcp 0 sin(0.4 {{vpeak}} {{fsig}} {delay:.9g} {theta:.9g} 0)
+vsn srcn 0 sin(0.4 {{vpeak}} {{fsig}} {delay:.9g} {theta:.9g} 180)
 rnp srcp ap {{rnet}}
 rnn srcn an {{rnet}}
 cnp ap 0 {{cnet}}
@@ -143,7 +143,13 @@ ron ondrive on 1k
 xdut vdd 0 ap an on clk slicer
 cclk clk 0 5f
 xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
+"""
 
+
+def slicer_deck(env):
+    period = 1 / SLICER_FREQ
+    circuit = slicer_circuit(env, "OVEQ model fit: slicer wake-up", SLICER_FREQ, SLICER_AMP_MV, 0, 0)
+    return circuit + f"""
 .csparam ton={{ton}} half={{vdd/2}}
 .control
 set num_threads=1
@@ -160,37 +166,15 @@ echo "edge_us = $&edge_us"
 """
 
 
-# the source grows by theta per second from td, and the slicer's input cycles are measured from td
+# the input grows by 2^(1/8) a cycle from start, and the slicer's input cycles are measured from there
 def threshold_deck(env, name, freq):
     period = 1 / freq
     start = SLICER_ON_S + RAMP_DELAY_S
     cycles = RAMP_OCTAVES * RAMP_STEPS_PER_OCTAVE
     theta = -freq * math.log(2) / RAMP_STEPS_PER_OCTAVE
-    return f"""OVEQ model fit: slicer threshold at {freq:g} Hz
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {CELLS_FILE}
-.param fsig={freq} amp_mv={SLICER_AMP_MV / 2 ** RAMP_OCTAVES:.9g} ton={SLICER_ON_S}
-
-* source and node capacitance as in the slicer bench
-.param rnet={{1e10/fsig}} cnet=10p
-.param lag={{6.2832e10*cnet}} vstart={{amp_mv*1e-3*sqrt(1+lag*lag)}}
-
-vsup vdd 0 {{vdd}}
-vload vload 0 {{vdd}}
-vsp srcp 0 sin(0.4 {{vstart}} {{fsig}} {start:.9g} {theta:.9g} 0)
-vsn srcn 0 sin(0.4 {{vstart}} {{fsig}} {start:.9g} {theta:.9g} 180)
-rnp srcp ap {{rnet}}
-rnn srcn an {{rnet}}
-cnp ap 0 {{cnet}}
-cnn an 0 {{cnet}}
-von ondrive 0 pulse(0 {{vdd}} {{ton}} 1n 1n 1 2)
-ron ondrive on 1k
-
-xdut vdd 0 ap an on clk slicer
-cclk clk 0 5f
-xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
-
+    circuit = slicer_circuit(env, f"OVEQ model fit: slicer threshold at {freq:g} Hz", freq,
+                             SLICER_AMP_MV / 2 ** RAMP_OCTAVES, start, theta)
+    return circuit + f"""
 .control
 set num_threads=1
 save clk ap an

@@ -1079,3 +1079,147 @@ are from the detector testbench (tt, schematic) unless stated.
   the outputs then settled between 50.4 mVpp and 54.9 mVpp. The cell NMOS stays at 4/2.
 - Integrator mirrors of 4/16 in place of 2/8 gave a limit cycle in the same startup case, with an
   envelope of 15.8 % and 62 cycles to settle.
+
+Quadrature phase in both ranges
+-------------------------------
+
+The low range had no compensation, so the lag of the capacitance on Y stayed in its phase (mean
+88.32 deg over 20 samples). A segment of one long device of each type a half now drives Y from the
+sense outputs in the low range only. Its first cut (NMOS 0.5/1.42, PMOS 0.5/3) gave 91.14 deg, and
+its NMOS was stronger than its PMOS at the level of the sense outputs, so it pulled Y down: the
+in-phase to quadrature DC offset at code 128 in the low range read +2.39 mV with the segment and
+-0.97 mV without it (midband testbench, tt, schematic). The lengths now set both its share and its
+balance (NMOS 0.5/4.3, PMOS 0.5/3), and dc_offset_q reads 1.4 mV to 1.8 mV in the low range over the
+corners.
+
+The high-range spread was first taken to come from mismatch of the compensation units. A run with
+the compensation switched off (quadrature testbench, tt, high range, 20 samples, schematic) gave a
+standard deviation of 0.58 deg against 0.79 deg with it on, so the compensation path adds about as
+much as the rest of the network. Units of four times the NMOS area and twice the PMOS area, at twice
+the channel length, left the spread where it was (0.94 deg against 0.98 deg, extracted core), let the
+phase move from 92.0 deg at the slow corner to 88.5 deg at the fast corner, because the longer units
+no longer track the network's own devices, and raised comp_loop_gain to +1.7 dB (slow, code 255,
+limit -1 dB). Scratch copies, each against the copy it came from with the same 20 seeds (high
+range, tt), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Netlist
+     - Standard deviation
+   * - compensation units at four times their area
+     - schematic
+     - 1.71 deg against 1.31 deg
+   * - sense inputs of the detector at four times their area
+     - schematic
+     - 1.11 deg against 1.31 deg
+   * - sense inputs of the detector at four times their area
+     - extracted core
+     - 1.47 deg against 1.05 deg
+   * - sense loads at four times their area
+     - extracted core
+     - 1.38 deg against 1.05 deg
+   * - sense loads as stacks of four units
+     - schematic
+     - 1.00 deg against 1.00 deg
+   * - compensation as stacks of sixteen units at the network's lengths
+     - schematic
+     - 0.88 deg against 1.00 deg
+
+No single group of devices carries the spread. Over every set of 20
+high-range samples the phase follows the ratio of the quadrature to the in-phase amplitude
+(correlation -0.64 to -0.72), that is, the ratio of G1 to G2 of the network. That cause is not
+repaired here.
+
+With the units back at the network's lengths (NMOS at L = 0.35 um, PMOS at 1 um) the corners agreed
+within 1.1 deg, but the gain needed to centre the phase took comp_loop_gain to -0.46 dB at the fast
+corner. The common-mode loop is the compensation, the gain stage and the sense outputs, and only
+the difference of the two sense outputs is wanted. Each sense output is now loaded by a diode of
+three quarters of its former load and by a cross-coupled device of one quarter, from the other
+output. The difference sees the former load and the common mode twice that, so the loop gain fell by
+about 6 dB (-6.5 dB to -7.5 dB at tt, slow and fast, both code ends) and the phase over the corners
+lies between 89.8 and 90.3 deg in both ranges. The phase is flat over the high range at tt: 90.39
+deg at code 0 and 90.14 deg at code 64 (midband testbench, extracted core, before the last width
+change of the compensation).
+
+After the detector repair and that width change (compensation NMOS 1.28/0.35, PMOS 1.71/1), the
+quadrature testbench (tt, 20 samples in each range, extracted core) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Mean
+     - Standard deviation
+     - Samples
+   * - low
+     - 90.22 deg
+     - 0.28 deg
+     - 89.64 to 90.82 deg
+   * - high
+     - 90.04 deg
+     - 1.02 deg
+     - 88.68 to 92.66 deg
+
+Both means lie within 0.5 deg of 90 deg. The DC balance of the compensation and the larger low-range
+capacitors followed (next sections). The full run at commit ba5d2b1 gives 90.29 deg (sd 0.28 deg,
+89.70 to 90.87 deg) in the low range and 90.14 deg (sd 1.00 deg, 88.77 to 92.72 deg) in the high
+range, and 89.89 to 90.38 deg over tt, slow and fast. One high-range sample lies above 92 deg, so the
+aim of every sample within 88 to 92 deg is missed by 0.72 deg, while the quadrature row (87 to
+93 deg) is met. The repair that would narrow the spread is less capacitance on Y, because the compensation then
+has less to cancel. The gain stage and the trim pairs carry most of it, and both share the network's
+finger and channel length, so shortening them moves the gain ratio and the output conductance at A
+over the corners. That change is left for a later revision of the core.
+
+Low-range compensation moved the frequency plan
+-----------------------------------------------
+
+The first full run with the low-range segment missed coverage_low_code0: 19.02 kHz at fast, code 0,
+0 C (limit 18 kHz, extracted core). The segment's current into Y follows A minus Y, so it acts as a
+conductance across C2 and raises the low-range frequency by about 6 % at every code. With the
+segment switched off the same case reads 17.32 kHz, against 18.92 kHz with it (coverage testbench,
+fast, code 0, low range, 0 C, schematic). The low-range bank capacitors are now 9 % larger (C1 bank
+21.7 pF, C2 bank 16.6 pF), which puts both code ends at about the same margin: code 0 reads at most
+17.53 kHz and code 255 at least 228.1 kHz over tt, slow and fast at 0 C and 70 C (coverage testbench,
+extracted core). The low-range phase at tt, slow and fast stays between 89.96 and 90.38 deg.
+
+Corner crossings after the quadrature repairs
+---------------------------------------------
+
+``make crossings`` was run twice on the repaired design (extracted core, other blocks schematic,
+8 cores). The first run met every row but one: dc_offset_q read -4.32 mV at fs, 1.9 V, 0 C in the
+high range, while the case that had missed before (sf, 1.7 V, 70 C, high range) had fallen from
+4.30 mV to 2.10 mV. The common-mode load of the sense outputs halves their DC gain from an input
+offset, so the sense outputs now settle about half as far above the network's trip point, and the
+compensation PMOS, which had been widened for the old level, pushed Y up by about 2.4 mV at every
+corner. The skewed corners move the trip point of the compensation against that of the sense load
+by about 3.2 mV either way. The compensation's N to P balance is now set for no DC at tt (NMOS
+1.36/0.35, PMOS 1.55/1), which gives +3.35 mV at sf and -3.10 mV at fs (midband testbench,
+crossing configuration, high range). The second run gave:
+
+- function: met, -40.6 dB at worst (fs, 1.9 V, 0 C, low range).
+- midband_amplitude_i and midband_amplitude_q: met, 36.2 mVpp to 44.0 mVpp.
+- dc_offset_i: met. dc_offset_q: met, -3.10 mV to +3.35 mV.
+- coverage: met, code 0 at most 15.52 kHz and 159.8 kHz, code 255 at least 246.3 kHz and
+  2543 kHz.
+- replica_phase_margin: met, 70.75 deg at worst; powerup_settling: met, 39.5 us at worst.
+- slicer_edges, slicer_edges_mismatch (480 samples) and slicer_off: met.
+
+Amplitude loop step and start-up overshoot
+------------------------------------------
+
+``make loop-step`` on the repaired design (extracted core, tt, slow and fast, code 0 and 255 in each
+range) shows the final amplitude moving by +5.5 % to +7.7 % for the 10 % step of IREF, because the
+detector's set point follows IREF. The envelope overshoots by 7 % to 24 % of the level before the
+step and is back within 2 % of its final value 8 to 27 cycles after the step, with no ringing that
+lasts. These figures are read from the envelopes that ``python/plot_step.py`` draws.
+
+The same runs show the start-up from enable overshooting its final amplitude by up to 3.95 times
+(slow, code 255, high range), 3.50 times at tt with code 255 in the high range, and 1.00 to 1.52
+times at code 0 in the low range at tt and fast. The startup testbench at tt, code 255, high range
+gives 3.50 times on this design and 2.96 times on the design before the quadrature repairs, so the
+overshoot does not come from these repairs. The figure of 20 % at most that the corner repairs gave
+no longer holds since the later detector cuts. startup_cycles and powerup_cycles are met (at most
+30 and 37 cycles), because they count the cycles until both outputs stay within 10 % of their final
+amplitude. The cause is not yet shown by a run, and the item stays in ``signoff/pending``.

@@ -217,3 +217,91 @@ specification's ranges, found the cases below. Figures are from the schematic.
      - The tone measurement fails when the cycle amplitudes of either output spread more than 5 %
        of their mean over its window.
      - Known-answer tests of a decaying sine on each output in turn and of the band edge.
+
+Repairs after the quadrature review
+-----------------------------------
+
+A review of the netlists, the layout, the model and the logic after the drawn core was in found the
+cases below. Phase and amplitude figures are from the quadrature testbench at tt with 20 mismatch
+samples in each range and the extracted core, the fixed ones from the full run at commit ba5d2b1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RW1
+     - The low range had no compensation, so the lag of the capacitance on Y stayed: the samples lay
+       between 87.37 and 89.05 deg with a mean of 88.32 deg.
+     - medium
+     - A low-range segment of one long device of each type a half, switched in by range. Its
+       lengths set its share (a few percent of G2) and its NMOS to PMOS balance, so that it adds
+       no DC at Y. Mean 90.29 deg, 89.70 to 90.87 deg.
+     - ``quadrature`` and ``quadrature_corners``.
+   * - RW2
+     - The high-range samples spread from 86.99 to 91.05 deg (mean 89.18 deg), one below the row.
+     - high
+     - Larger compensation units did not narrow the spread and, at twice the channel length, let the
+       phase move 3.5 deg between the slow and fast corners. The units stay at the network's channel
+       lengths, and the sense outputs carry a common-mode load of twice their differential load, so
+       the common-mode loop gain through the compensation stays at -6.8 dB or below (limit -1 dB)
+       with the compensation centred. Mean 90.14 deg, 88.77 to 92.72 deg, sd 1.0 deg, and 89.89
+       to 90.38 deg over the corners. The aim of every sample within 88 to 92 deg is not met
+       (design notes).
+     - ``quadrature``, ``quadrature_corners`` and ``comp_loop_gain``.
+   * - RW3
+     - Y- and A- were balanced by MIM plates sized by area, which copy neither the channel
+       conductance behind a coupled input nor its bottom plate and gate. A+ carried 70 nS more than
+       A- at 200 kHz and 381 nS more at 2 MHz.
+     - low
+     - Dummy coupled inputs of the working structure on Y- and A-: the coupling capacitor, the bias
+       channel and an input device as a follower on 30 nA. The difference falls to 1.6 nS at
+       200 kHz and 52 nS at 2 MHz on A.
+     - ``quadrature``, ``midband`` at every corner.
+   * - RW4
+     - One of 40 samples read 29.3 mVpp in-phase, because the detector's weak-inversion cells,
+       comparison diodes and integrator pair were small.
+     - high
+     - The cells' PMOS halves and their reference at 32/1.5, the input pairs at 16/2, the
+       degeneration resistors at w = 1 um, the comparison diodes at 8/2 and the integrator pair at
+       4/4. The detector's set-point spread falls from 5.0 to 2.7 mVpp (sd), and every sample of
+       both amplitude rows lies 2.9 mVpp or more inside its limits (32.95 to 46.86 mVpp).
+     - ``quadrature_amplitude_i`` and ``quadrature_amplitude_q``; ``startup`` at slow, code 255,
+       high range.
+   * - RW5
+     - The phase was judged at tt only, while the high-range cancellation relies on the
+       compensation tracking G2 against the capacitance on Y.
+     - medium
+     - A row of the project's own configuration for the phase near 200 kHz in each range at every
+       corner, 88 to 92 deg.
+     - ``quadrature_corners``.
+   * - RW6
+     - The model's check codes 16, 128 and 224 set DAC bits 4 to 7 only, so an open bit 3 moved the
+       agreement by 2.2 % on the model's own law, inside the 3 % limit.
+     - medium
+     - Check codes 15, 85 and 170, which between them set every bit. An open bit now moves a check
+       code by 4.2 % (bit 0) to 114 % (bit 7) on the same law.
+     - ``model_agreement``, the ``dac_bit4_half`` fault (caught at code 85), and unit tests with
+       each bit open in turn.
+   * - RW7
+     - The reset test never drove en low, so the slicer-domain registers went from x to 1 without
+       being reset and the outputs were judged only after release.
+     - medium
+     - The test drives en low from time zero, judges every output from the first reference edge,
+       requires the slicer-domain registers to read 0 while en is low, and drops en again while the
+       slicer domain counts. The logic already reset that domain from en without a clock.
+     - ``logic_bench`` (RTL and synthesised netlist).
+   * - RW8
+     - The settling guard read the in-phase record only; the factor-of-two test passed an 80 kHz
+       reading; the search row printed the law at the final code; the slicer threshold of the model
+       was a fixed 5 mV; the datasheet table named no commit.
+     - medium
+     - The guard reads both records. The frequency test asserts the value. The search row measures
+       vi of the model over 64 cycles after done. The slicer threshold is fitted at each corner from
+       a slicer run on a rising sine. The table names the commit of its run.
+     - Known-answer tests of each measurement, including missing and garbled records; ``search``
+       and ``model_agreement``.

@@ -68,9 +68,9 @@ def git(root, *arguments):
     return result.stdout.strip()
 
 
-# the report names no commit, so the run's commit is HEAD of the tree that holds the report,
-# provided HEAD has not moved since the report was written. Uncommitted changes at the time the
-# table is written are noted.
+# the report names no commit, so the run's commit is the one HEAD held when the report was written,
+# and it must still be HEAD. A stash or a reset to the same commit leaves it in place. Uncommitted
+# changes at the time the table is written are noted.
 def run_commit(report):
     try:
         written = os.stat(report).st_mtime
@@ -81,12 +81,20 @@ def run_commit(report):
     commit = git(root, "rev-parse", "--short", "HEAD")
     if not commit:
         sys.exit(f"datasheet_table: git names no commit for HEAD in {root}")
+    head = git(root, "rev-parse", "HEAD")
 
-    moved = re.fullmatch(r"HEAD@\{(\d+)\}", git(root, "log", "-g", "-1", "--format=%gd",
-                                                  "--date=unix", "HEAD"))
-    if not moved:
-        sys.exit(f"datasheet_table: HEAD has no reflog in {root}, so the run's commit is not known")
-    if int(moved.group(1)) > written:
+    then = None
+    for line in git(root, "log", "-g", "--format=%H %gd", "--date=unix", "HEAD").splitlines():
+        entry = re.fullmatch(r"([0-9a-f]{40}) HEAD@\{(\d+)\}", line)
+        if not entry:
+            sys.exit(f"datasheet_table: cannot read the reflog line '{line}' in {root}")
+        if int(entry.group(2)) <= written:
+            then = entry.group(1)
+            break
+    if then is None:
+        sys.exit(f"datasheet_table: HEAD has no reflog entry from before {report} in {root}, so "
+                 "the run's commit is not known")
+    if then != head:
         sys.exit(f"datasheet_table: HEAD moved to {commit} after {report} was written, so the "
                  "run's commit is not known; run signoff again")
 

@@ -113,7 +113,8 @@ def startup_waveform(spec, output, run="tt_code_0_range_hi_1", enable_s=2e-6, cy
 def quadrature_phase(spec, output):
     phases = {0: [], 1: []}
     silent = {0: 0, 1: 0}
-    for folder in run_folders(spec, "quadrature"):
+    # the nominal runs of each corner sit in the same folder, and only the samples count here
+    for folder in run_folders(spec, "quadrature", "tt_range_hi_*_sample_*"):
         range_hi = int(re.search(r"range_hi_(\d)", folder.name).group(1))
         values = figures(folder / "post.log") if (folder / "post.log").exists() else {}
         if "phase_deg" in values:
@@ -121,10 +122,12 @@ def quadrature_phase(spec, output):
         else:
             silent[range_hi] += 1
     figure, axis = plt.subplots(figsize=(5, 3))
-    bins = np.arange(85, 95.01, 0.5)
+    bins = np.arange(85, 95.01, 0.25)
     for range_hi in (0, 1):
+        mean = f", mean {np.mean(phases[range_hi]):.2f} deg" if phases[range_hi] else ""
         axis.hist(phases[range_hi], bins=bins, alpha=0.6,
-                  label=f"range {range_hi} ({len(phases[range_hi])} samples, {silent[range_hi]} without a figure)")
+                  label=f"range {range_hi} ({len(phases[range_hi])} samples{mean}, "
+                        f"{silent[range_hi]} without a figure)")
     axis.axvline(87, color="black", linewidth=0.8, linestyle="--")
     axis.axvline(93, color="black", linewidth=0.8, linestyle="--")
     axis.set_xlabel("phase of q against i (deg)")

@@ -76,6 +76,31 @@ def test_commit_after_the_run_fails(project, monkeypatch):
         datasheet_table.run_commit(report)
 
 
+def test_stash_after_the_run_keeps_the_commit(project, monkeypatch):
+    root, report, git = project
+    (root / ".gitignore").write_text("build/\n*.raw\n")
+    monkeypatch.setenv("GIT_COMMITTER_DATE", f"@{COMMITTED + 120} +0000")
+    git("stash", "-q")
+    assert datasheet_table.run_commit(report) == HASH
+
+
+def test_commit_and_reset_after_the_run_fails(project, monkeypatch):
+    root, report, git = project
+    monkeypatch.setenv("GIT_COMMITTER_DATE", f"@{COMMITTED + 120} +0000")
+    git("commit", "-q", "--allow-empty", "-m", "after the run")
+    git("reset", "-q", "--hard", "HEAD~1")
+    git("commit", "-q", "--allow-empty", "-m", "another after the run")
+    with pytest.raises(SystemExit, match="HEAD moved to .* after .* was written"):
+        datasheet_table.run_commit(report)
+
+
+def test_report_older_than_every_reflog_entry_fails(project):
+    _, report, _ = project
+    os.utime(report, (COMMITTED - 60, COMMITTED - 60))
+    with pytest.raises(SystemExit, match="no reflog entry from before"):
+        datasheet_table.run_commit(report)
+
+
 def test_not_a_repository_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
     monkeypatch.delenv("GIT_DIR", raising=False)

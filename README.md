@@ -58,69 +58,86 @@ each row, part and planted fault that is not met or not built yet, with its reas
 
 ## Results
 
-Figures from one `signoff run signoff/oveq.toml` of this design (verdict SIGNOFF OPEN), the run that
-also made the datasheet's table and curves (`make datasheet`). Every transistor bench of that
+Figures from one `signoff run signoff/oveq.toml` of this design at commit ba5d2b1 (verdict
+SIGNOFF PASS), the run that also made the datasheet's table and curves (`make datasheet`). Every transistor bench of that
 configuration simulates the extraction of the drawn Wien core with every other block as
 transistors from its schematic ("transistors, extracted core"); the slicer bench holds the slicer
 alone, on its schematic. The model rows come from the `model` bench, which fits the model to
 transistor runs of the same corner and runs the search logic with it in Icarus. Each cell gives the
 range of the figure over the runs of that row (tt, or tt, slow and fast with their temperatures,
 codes and mismatch samples). The table is printed by `python3 python/datasheet_table.py --markdown`.
-The reasons for every unmet row are in `signoff/pending`.
+Every row is met. The items of the project that are not met are in `signoff/pending`.
 
 | Row | Limit | tt | All corners | Status | Source |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | <= -28 dB | -43.38 to -42.66 | -43.38 to -42.66 | met | transistors, extracted core |
-| function | <= -28 dB | -43.38 to -42.66 | -47.83 to -41.03 | met | transistors, extracted core |
-| startup_cycles | <= 40 cycles | 3 to 23 | 3 to 28 | met | transistors, extracted core |
-| powerup_cycles | <= 40 cycles | 21 to 37 | 10 to 37 | met | transistors, extracted core |
-| amplitude_i | 30 to 50 mV | 39.09 to 40.54 | 35.32 to 43.37 | met | transistors, extracted core |
-| amplitude_q | 30 to 50 mV | 39.44 to 42.7 | 37.07 to 45.31 | met | transistors, extracted core |
-| amplitude_loop | <= 2 % | 0.02684 to 0.1476 | 0.02684 to 1.153 | met | transistors, extracted core |
-| coverage_low_code0 | <= 18 kHz | 13.04 to 14.85 | 11.21 to 17.4 | met | transistors, extracted core |
-| coverage_low_code255 | >= 220 kHz | 270.6 to 313.3 | 236.2 to 363.9 | met | transistors, extracted core |
-| coverage_high_code0 | <= 180 kHz | 129.2 to 147.7 | 111.8 to 171.9 | met | transistors, extracted core |
-| coverage_high_code255 | >= 2200 kHz | 2666 to 3091 | 2355 to 3558 | met | transistors, extracted core |
-| thd_20k | <= -28 dB | -43.03 | -43.87 to -41.37 | met | transistors, extracted core |
-| thd_20k_freq | 19 to 21 kHz | 20.6 | 19.54 to 20.6 | met | transistors, extracted core |
-| thd_2m | <= -28 dB | -45.08 | -49.13 to -43.59 | met | transistors, extracted core |
-| thd_2m_freq | 1900 to 2100 kHz | 1992 | 1969 to 1994 | met | transistors, extracted core |
-| thd_20k_stretch | <= -35 dB | -43.03 | -43.87 to -41.37 | met (stretch) | transistors, extracted core |
-| thd_2m_stretch | <= -35 dB | -45.08 | -49.13 to -43.59 | met (stretch) | transistors, extracted core |
-| quadrature | 87 to 93 deg | 86.99 to 91.05 | 86.99 to 91.05 | not met | transistors, extracted core |
-| quadrature_freq | 190 to 210 kHz | 196.2 to 206.2 | 196.2 to 206.2 | met | transistors, extracted core |
-| power | <= 0.5 mW | 0.2202 | 0.2202 | met | transistors, extracted core |
-| replica_phase_margin | >= 45 deg | 71.82 to 76.75 | 70.82 to 77.27 | met | transistors, extracted core |
-| search | <= 5 % | 3.151 | 2.806 to 3.345 | met | model fitted to transistors, extracted core |
-| model_agreement | <= 3 % | 1.862 | 1.793 to 1.862 | met | model fitted to transistors, extracted core |
+| function_tt | <= -28 dB | -47.76 to -44.88 | -47.76 to -44.88 | met | transistors, extracted core |
+| function | <= -28 dB | -47.76 to -44.88 | -52.24 to -42.68 | met | transistors, extracted core |
+| startup_cycles | <= 40 cycles | 7 to 27 | 2 to 30 | met | transistors, extracted core |
+| powerup_cycles | <= 40 cycles | 21 to 36 | 5 to 36 | met | transistors, extracted core |
+| amplitude_i | 30 to 50 mV | 40.1 to 42.83 | 36.29 to 44.78 | met | transistors, extracted core |
+| amplitude_q | 30 to 50 mV | 38.29 to 43.91 | 35.64 to 46 | met | transistors, extracted core |
+| amplitude_loop | <= 2 % | 0.05083 to 0.06955 | 0.0268 to 0.6326 | met | transistors, extracted core |
+| coverage_low_code0 | <= 18 kHz | 12.73 to 14.74 | 10.86 to 17.53 | met | transistors, extracted core |
+| coverage_low_code255 | >= 220 kHz | 263.3 to 307.6 | 228.1 to 361.2 | met | transistors, extracted core |
+| coverage_high_code0 | <= 180 kHz | 131.4 to 150.9 | 113.5 to 176.1 | met | transistors, extracted core |
+| coverage_high_code255 | >= 2200 kHz | 2676 to 3110 | 2379 to 3568 | met | transistors, extracted core |
+| thd_20k | <= -28 dB | -44.5 | -44.95 to -43.77 | met | transistors, extracted core |
+| thd_20k_freq | 19 to 21 kHz | 20.28 | 20.28 to 20.61 | met | transistors, extracted core |
+| thd_2m | <= -28 dB | -48.89 | -52.55 to -47.06 | met | transistors, extracted core |
+| thd_2m_freq | 1900 to 2100 kHz | 1958 | 1943 to 1990 | met | transistors, extracted core |
+| thd_20k_stretch | <= -35 dB | -44.5 | -44.95 to -43.77 | met (stretch) | transistors, extracted core |
+| thd_2m_stretch | <= -35 dB | -48.89 | -52.55 to -47.06 | met (stretch) | transistors, extracted core |
+| quadrature | 87 to 93 deg | 88.77 to 92.72 | 88.77 to 92.72 | met | transistors, extracted core |
+| quadrature_freq | 190 to 210 kHz | 190.1 to 206.3 | 190.1 to 206.3 | met | transistors, extracted core |
+| power | <= 0.5 mW | 0.2165 | 0.2165 | met | transistors, extracted core |
+| replica_phase_margin | >= 45 deg | 72.2 to 76.76 | 71.2 to 77.3 | met | transistors, extracted core |
+| search | <= 5 % | 3.114 | 2.789 to 3.328 | met | model fitted to transistors, extracted core |
+| model_agreement | <= 3 % | 2.175 | 1.959 to 2.175 | met | model fitted to transistors, extracted core |
 | logic_bench | <= 0 checks | 0 | 0 | met | logic RTL in Icarus |
 | logic_reset | <= 0 outputs | 0 | 0 | met | logic RTL in Icarus |
 | flow_route | <= 0 violations | 0 | 0 | met | routed logic, stock flow |
 | flow_setup_slack | >= 0 ns | 51.73 | 51.73 | met | routed logic, stock flow |
 | flow_hold_slack | >= 0 ns | 0.103 | 0.103 | met | routed logic, stock flow |
-| quadrature_amplitude_i | 30 to 50 mV | 29.32 to 45.34 | 29.32 to 45.34 | not met | transistors, extracted core |
-| quadrature_amplitude_q | 30 to 50 mV | 30.97 to 46.17 | 30.97 to 46.17 | met | transistors, extracted core |
-| powerup_settling | <= 70 us | 18.22 to 32.73 | 18.22 to 42.68 | met | transistors, extracted core |
-| slicer_shift | -0.3 to 0.3 % | -0.00745 to 0.007008 | -0.00745 to 0.0126 | met | transistors, extracted core |
+| quadrature_amplitude_i | 30 to 50 mV | 33.89 to 46.86 | 33.89 to 46.86 | met | transistors, extracted core |
+| quadrature_amplitude_q | 30 to 50 mV | 32.95 to 46.8 | 32.95 to 46.8 | met | transistors, extracted core |
+| quadrature_corners | 88 to 92 deg | 90.25 to 90.3 | 89.89 to 90.38 | met | transistors, extracted core |
+| powerup_settling | <= 70 us | 17.99 to 32.27 | 17.99 to 41.95 | met | transistors, extracted core |
+| slicer_shift | -0.3 to 0.3 % | -0.008565 to 0.006494 | -0.008565 to 0.01565 | met | transistors, extracted core |
 | slicer_edges | 0 to 0 edges | 0 | 0 | met | slicer schematic |
 | slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | slicer schematic |
 | slicer_off | <= 10 nA | 0.05745 | 0.04992 to 0.1123 | met | slicer schematic |
-| comp_loop_gain | <= -1 dB | -1.748 to -1.639 | -2.322 to -1.185 | met | transistors, extracted core |
-| midband_amplitude_i | 30 to 50 mV | 38.32 to 39.84 | 35.56 to 43.34 | met | transistors, extracted core |
-| midband_amplitude_q | 30 to 50 mV | 40.2 to 41.25 | 37.15 to 44.78 | met | transistors, extracted core |
-| dc_offset_i | -4 to 4 mV | -0.02955 to -0.000308 | -0.04397 to -0.0001323 | met | transistors, extracted core |
-| dc_offset_q | -4 to 4 mV | -0.3901 to 1.198 | -0.3901 to 2.226 | met | transistors, extracted core |
-| trim_centred | -80 to 80 % | 7.35 to 31.94 | -0.4185 to 45.54 | met | transistors, extracted core |
+| comp_loop_gain | <= -1 dB | -7.278 to -7.088 | -7.757 to -6.765 | met | transistors, extracted core |
+| midband_amplitude_i | 30 to 50 mV | 39.59 to 39.67 | 36.46 to 42.33 | met | transistors, extracted core |
+| midband_amplitude_q | 30 to 50 mV | 38.88 to 39.64 | 35.77 to 42.84 | met | transistors, extracted core |
+| dc_offset_i | -4 to 4 mV | -0.01048 to -0.001024 | -0.0236 to -0.0002084 | met | transistors, extracted core |
+| dc_offset_q | -4 to 4 mV | -0.05433 to 1.369 | -0.2684 to 1.819 | met | transistors, extracted core |
+| trim_centred | -80 to 80 % | -18.06 to 13.25 | -18.25 to 22.07 | met | transistors, extracted core |
 
-Rows from quadrature_amplitude_i down are this project's own. All 40 mismatch samples of the
-quadrature run oscillate. One high-range sample reads 86.99 deg against 87 deg, and one low-range
-sample reads 29.3 mVpp against 30 mVpp; the others meet their rows (`signoff/pending`). The power-up
-time is 100 us from the start of a 10 us supply ramp: the slowest bias output settles to 1 % within
-43 us at every corner (powerup_settling). The DC offset of the in-phase output at code 128 is below
-0.05 mV and that of the quadrature output lies between -0.4 mV and +2.3 mV over the corners
-(dc_offset_i and dc_offset_q). The tone measurement refuses a window in which the cycle amplitudes
-of either output spread more than 5 % of their mean, because THD and phase would then read the
-envelope. The datasheet is `doc/datasheet.rst`.
+Rows from quadrature_amplitude_i down are this project's own. The mismatch rows run 20 samples in
+each range at tt, and every sample oscillates. Their worst samples and margins are:
+
+| Row | Limit | Worst sample | Margin |
+| --- | --- | --- | --- |
+| quadrature | 87 to 93 deg | 92.72 deg (high range, sample 8) | 0.28 deg |
+| quadrature_freq | 190 to 210 kHz | 190.1 kHz (high range, sample 8) | 0.1 kHz |
+| quadrature_amplitude_i | 30 to 50 mV | 33.89 mVpp (high range, sample 20) | 3.89 mVpp |
+| quadrature_amplitude_q | 30 to 50 mV | 32.95 mVpp (high range, sample 8) | 2.95 mVpp |
+| slicer_edges_mismatch | 0 edges | 0 in all 80 samples | 0 |
+
+The quadrature phase has a mean of 90.29 deg (sd 0.28 deg) in the low range and 90.14 deg (sd
+1.00 deg) in the high range, and stays between 89.89 and 90.38 deg at tt, slow and fast
+(quadrature_corners). The high-range samples spread from 88.77 to 92.72 deg, so the aim of every
+sample within 88 to 92 deg is not met (`signoff/pending`, design notes). The frequency of the
+quadrature bench comes from one secant correction of the code, whose step near 200 kHz in the high
+range is about 7 %, which sets the margin of quadrature_freq. The power-up time is 100 us from the
+start of a 10 us supply ramp: the slowest bias output settles to 1 % within 42 us at every corner
+(powerup_settling). The DC offset of the in-phase output at code 128 is below 0.03 mV and that of the
+quadrature output lies between -0.3 mV and +1.9 mV over the corners (dc_offset_i and dc_offset_q),
+and between -3.1 mV and +3.4 mV at the corner crossings of `make crossings`. The tone measurement
+refuses a window in which the cycle amplitudes of either output spread more than 5 % of their mean,
+because THD and phase would then read the envelope. The model is checked against the transistors
+at codes 15, 85 and 170, which between them set every DAC bit, and its slicer threshold is fitted at
+each corner from a slicer run. The datasheet is `doc/datasheet.rst`.
 
 ![Outputs at code 128, typical corner, from `make run` (the midband bench, extracted core)](doc/midband_outputs.png)
 
@@ -131,7 +148,8 @@ envelope. The datasheet is `doc/datasheet.rst`.
 count and nets, and a list of rows below it places the fingers. The transistors form one column of
 rows, mirrored about its centre line, with the MIM capacitors of each half beside it. R2 and the trim
 pairs are common-centroid (ABBA) along their rows, the gain stage (ABBAABBAABB BAABBAABBAA) has its
-two halves on either side of a tap, and the compensation units of the two halves are interleaved.
+two halves on either side of a tap, and the compensation units of the two halves are interleaved,
+with the low-range segment and its switches at the ends of the compensation rows.
 R1, R2 and the gain stage are built from one 6 um finger, and the schematic names the same finger
 counts, so the kit's models use the same bins in both. Rows end in dummy gates, or in dummy poly
 lines where the outer diffusion would be A or Y. Drain and source tracks (met2) run above each row
@@ -140,28 +158,28 @@ on met4. The C2 bottom plates (met3) are on A, and the top plates of all MIMs ar
 rather than sheets.
 
 `signoff/wien_core.toml` signs the core off on its own, and `signoff/oveq.toml` simulates the same
-extracted core in all of its benches. `signoff run signoff/wien_core.toml` of this design ended in
-SIGNOFF PASS:
+extracted core in all of its benches. `signoff run signoff/wien_core.toml` of this design (commit
+ba5d2b1) ended in SIGNOFF PASS:
 
 | Check | Result |
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic |
-| lvs | match with the 66 devices of the schematic |
-| pex | 1330 fF of wiring capacitance |
-| function_extracted | -47.8 dB to -41.0 dB over tt, slow and fast in both ranges (limit -28 dB) |
+| lvs | match with the 72 devices of the schematic |
+| pex | 1371 fF of wiring capacitance |
+| function_extracted | -52.2 dB to -42.7 dB over tt, slow and fast in both ranges (limit -28 dB) |
 | fault c2_plates_swapped | caught by lvs |
-| size | 113.1 um by 185.8 um, 21,008 um2 |
+| size | 120.1 um by 188.2 um, 22,597 um2 |
 
 Its midband bench (extracted core, every other block as schematic):
 
 | Corner | Range | f (kHz) | THD (dB) | I (mVpp) | Q (mVpp) | q offset (mV) | Phase (deg) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | low | 161.7 | -42.7 | 38.3 | 40.2 | -0.39 | 88.4 |
-| tt | high | 1602 | -43.4 | 39.8 | 41.3 | 1.20 | 89.2 |
-| slow | low | 148.2 | -45.3 | 39.9 | 41.8 | -0.17 | 88.4 |
-| slow | high | 1474 | -41.5 | 43.3 | 44.8 | 0.74 | 89.5 |
-| fast | low | 172.2 | -41.0 | 35.6 | 37.1 | 0.37 | 88.2 |
-| fast | high | 1687 | -47.8 | 37.0 | 38.5 | 2.23 | 88.8 |
+| tt | low | 158.5 | -44.9 | 39.7 | 38.9 | 1.37 | 90.4 |
+| tt | high | 1610 | -47.8 | 39.6 | 39.6 | -0.05 | 89.9 |
+| slow | low | 144.4 | -46.1 | 41.8 | 41.2 | 1.64 | 90.2 |
+| slow | high | 1477 | -45.3 | 42.3 | 42.8 | -0.27 | 89.8 |
+| fast | low | 169.3 | -42.7 | 36.8 | 35.8 | 1.82 | 90.4 |
+| fast | high | 1695 | -52.2 | 36.5 | 36.2 | 0.87 | 89.7 |
 
 ![Layout of the Wien core, from `make layout-png`](doc/wien_core_layout.png)
 
@@ -170,7 +188,7 @@ Its midband bench (extracted core, every other block as schematic):
 | Pin | Direction | Function |
 | --- | --- | --- |
 | vdd, vss | supply | 1.7 V to 1.9 V |
-| en | input | low holds the network in a fixed imbalance, resets the amplitude integrator and the search logic, high releases them. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 43 us at the latest (`powerup_bias` bench at tt, slow and fast, both ranges and code ends, extracted core) |
+| en | input | low holds the network in a fixed imbalance, resets the amplitude integrator and the search logic, high releases them. It must stay low while vdd ramps and until T_PU = 100 us after the ramp starts (10 us ramp). VDDA, the DAC current and the bias outputs are within 1 % of their final values by 42 us at the latest (`powerup_bias` bench at tt, slow and fast, both ranges and code ends, extracted core) |
 | range | input | 0 selects 20 kHz to 200 kHz, 1 selects 200 kHz to 2 MHz; change it only while en is low |
 | code7 to code0 | input | bias code, on the DAC while ovr is high |
 | ovr | input | 1 puts code7 to code0 on the DAC and keeps the slicer off; 0 runs the search when en rises and puts its result on the DAC |
