@@ -194,6 +194,16 @@ xm_crc dref vcp cr_c vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 xm_dsd dsum dsum vl vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its offset moves the set point of both outputs
 xm_drd dref dref vl vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_vld vl vl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lifts the pair sources clear of their tails
+* start-up preset while en is low. with no signal the cells give four units against the five of
+* the set point, so the sum diode went dry and sum sat 260 mv above its working level. it then took
+* two to three cycles to come back while the proportional path drove the gain to its top, and the
+* outputs overshot to 3.5 times their final amplitude. two more units hold the diode near its
+* working current, and dsum is held on dref
+xm_sps sum enb_d sps_d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_spc sps_d iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ iamp/16, two units
+xm_dpre dsum enb_d dref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so that its leakage stays small against the unit currents at 70 c
+xm_denn enb_d en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_denp enb_d en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * dac-scaled bias
 xm_bias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
