@@ -1163,10 +1163,10 @@ quadrature testbench (tt, 20 samples in each range, extracted core) gives:
      - 88.68 to 92.66 deg
 
 Both means lie within 0.5 deg of 90 deg. The DC balance of the compensation and the larger low-range
-capacitors followed (next sections). The full run at commit ba5d2b1 gives 90.29 deg (sd 0.28 deg,
-89.70 to 90.87 deg) in the low range and 90.14 deg (sd 1.00 deg, 88.77 to 92.72 deg) in the high
+capacitors followed (next sections). The full run at commit 1413cc1 gives 90.29 deg (sd 0.27 deg,
+89.70 to 90.87 deg) in the low range and 90.15 deg (sd 1.01 deg, 88.82 to 92.67 deg) in the high
 range, and 89.89 to 90.38 deg over tt, slow and fast. One high-range sample lies above 92 deg, so the
-aim of every sample within 88 to 92 deg is missed by 0.72 deg, while the quadrature row (87 to
+aim of every sample within 88 to 92 deg is missed by 0.67 deg, while the quadrature row (87 to
 93 deg) is met. The repair that would narrow the spread is less capacitance on Y, because the compensation then
 has less to cancel. The gain stage and the trim pairs carry most of it, and both share the network's
 finger and channel length, so shortening them moves the gain ratio and the output conductance at A
@@ -1209,17 +1209,47 @@ crossing configuration, high range). The second run gave:
 Amplitude loop step and start-up overshoot
 ------------------------------------------
 
-``make loop-step`` on the repaired design (extracted core, tt, slow and fast, code 0 and 255 in each
-range) shows the final amplitude moving by +5.5 % to +7.7 % for the 10 % step of IREF, because the
-detector's set point follows IREF. The envelope overshoots by 7 % to 24 % of the level before the
-step and is back within 2 % of its final value 8 to 27 cycles after the step, with no ringing that
-lasts. These figures are read from the envelopes that ``python/plot_step.py`` draws.
+``make loop-step`` (extracted core, tt, slow and fast, code 0 and 255 in each range) shows the final
+amplitude moving by +5.3 % to +7.7 % for the 10 % step of IREF, because the detector's set point
+follows IREF. The envelope overshoots by 7 % to 24 % of the level before the step and is back within
+2 % of its final value 8 to 26 cycles after the step, with no ringing that lasts. These figures are
+read from the envelopes that ``python/plot_step.py`` draws.
 
-The same runs show the start-up from enable overshooting its final amplitude by up to 3.95 times
-(slow, code 255, high range), 3.50 times at tt with code 255 in the high range, and 1.00 to 1.52
-times at code 0 in the low range at tt and fast. The startup testbench at tt, code 255, high range
-gives 3.50 times on this design and 2.96 times on the design before the quadrature repairs, so the
-overshoot does not come from these repairs. The figure of 20 % at most that the corner repairs gave
-no longer holds since the later detector cuts. startup_cycles and powerup_cycles are met (at most
-30 and 37 cycles), because they count the cycles until both outputs stay within 10 % of their final
-amplitude. The cause is not yet shown by a run, and the item stays in ``signoff/pending``.
+The first loop-step run of the repaired design showed the start-up from enable overshooting its
+final amplitude by up to 3.95 times (slow, code 255, high range) and 3.50 times at tt with code 255
+in the high range. The startup testbench at tt, code 255, high range gave 2.96 times on the design
+before the quadrature repairs, so the overshoot came from an earlier detector cut, not from those
+repairs. The limit of 20 % that the corner repairs had reached no longer held, while startup_cycles
+and powerup_cycles were met, because they count only the cycles until both outputs stay within 10 %
+of their final amplitude.
+
+A hand run of that startup case with the detector's nodes saved showed the cause. In the first cycle
+after enable the outputs were already at their final amplitude (42.7 mVpp), but dsum lay 221 mV
+below dref, as it had while en was low, and the proportional path drove the trim to its top. The
+outputs reached 153.6 mVpp two cycles later. While en is low the cells see no signal and give four
+units of current against the five of the set point, so the sum diode carried no current and sum sat
+at 1.72 V against its working 1.46 V. It then took two to three cycles to come back. Three attempts
+were made on that case (tt, code 255, high range, extracted core). The peak against the final
+amplitude is taken from the envelope of both outputs (the root mean square of their peak-to-peak
+amplitudes, cycle by cycle) of the startup testbench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak against final amplitude
+   * - none
+     - 3.50
+   * - proportional filter shorted while en is low
+     - no change (in-phase peak-to-peak 155.6 mVpp against 153.6 mVpp in the hand run), because the
+       filter follows dsum again within the first cycle
+   * - dsum held on dref while en is low
+     - 2.40
+   * - as above, with two units of current sunk from sum while en is low
+     - 1.53
+
+The last two are kept. At tt, slow and fast with both code ends and ranges the startup testbench now
+gives 1.00 to 1.55 times (1.53 at tt, 1.55 at slow, both at code 255 in the high range), and the
+outputs start at 0.62 to 0.97 of their final amplitude. The rest of the overshoot is the loop's
+answer to that low start through the proportional path, and ``signoff/pending`` keeps it with this
+figure. startup_cycles reads at most 22 cycles and powerup_cycles 36 cycles.

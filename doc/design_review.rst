@@ -184,8 +184,10 @@ specification's ranges, found the cases below. Figures are from the schematic.
      - K0 = 2.75 is centred on both ranges by the high-range cap ratio, the integrator steering
        current is four times the trim current, the proportional path is three
        times stronger and the integrator capacitors are 1 pF and 10 pF. The integrator is reset to
-       the centre of its span and the hold current is doubled, so the outputs ring out at 0.6 to 0.8
-       of their final amplitude and overshoot it by 20 % at most. ``make loop-step`` records the
+       the centre of its span and the hold current is doubled, so the outputs ring out at 0.6 to 1.0
+       of their final amplitude. Later detector cuts let them overshoot to 3.95 times, and a preset
+       of the detector's sum while en is low brings that to 1.55 times at most (design notes,
+       ``signoff/pending``). ``make loop-step`` records the
        response to a 10 % step of IREF at each range end and corner (``doc/iref_step.png``).
      - ``trim_centred`` (integrator split within the middle 80 %), ``amplitude_loop`` and
        ``startup_cycles`` with the 90 % to 110 % band.
@@ -223,7 +225,7 @@ Repairs after the quadrature review
 
 A review of the netlists, the layout, the model and the logic after the drawn core was in found the
 cases below. Phase and amplitude figures are from the quadrature testbench at tt with 20 mismatch
-samples in each range and the extracted core, the fixed ones from the full run at commit ba5d2b1.
+samples in each range and the extracted core, the fixed ones from the full run at commit 1413cc1.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +251,7 @@ samples in each range and the extracted core, the fixed ones from the full run a
        phase move 3.5 deg between the slow and fast corners. The units stay at the network's channel
        lengths, and the sense outputs carry a common-mode load of twice their differential load, so
        the common-mode loop gain through the compensation stays at -6.8 dB or below (limit -1 dB)
-       with the compensation centred. Mean 90.14 deg, 88.77 to 92.72 deg, sd 1.0 deg, and 89.89
+       with the compensation centred. Mean 90.15 deg, 88.82 to 92.67 deg, sd 1.0 deg, and 89.89
        to 90.38 deg over the corners. The aim of every sample within 88 to 92 deg is not met
        (design notes).
      - ``quadrature``, ``quadrature_corners`` and ``comp_loop_gain``.
@@ -269,7 +271,7 @@ samples in each range and the extracted core, the fixed ones from the full run a
      - The cells' PMOS halves and their reference at 32/1.5, the input pairs at 16/2, the
        degeneration resistors at w = 1 um, the comparison diodes at 8/2 and the integrator pair at
        4/4. The detector's set-point spread falls from 5.0 to 2.7 mVpp (sd), and every sample of
-       both amplitude rows lies 2.9 mVpp or more inside its limits (32.95 to 46.86 mVpp).
+       both amplitude rows lies 2.6 mVpp or more inside its limits (32.67 to 46.15 mVpp).
      - ``quadrature_amplitude_i`` and ``quadrature_amplitude_q``; ``startup`` at slow, code 255,
        high range.
    * - RW5

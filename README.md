@@ -58,7 +58,7 @@ each row, part and planted fault that is not met or not built yet, with its reas
 
 ## Results
 
-Figures from one `signoff run signoff/oveq.toml` of this design at commit ba5d2b1 (verdict
+Figures from one `signoff run signoff/oveq.toml` of this design at commit 1413cc1 (verdict
 SIGNOFF PASS), the run that also made the datasheet's table and curves (`make datasheet`). Every transistor bench of that
 configuration simulates the extraction of the drawn Wien core with every other block as
 transistors from its schematic ("transistors, extracted core"); the slicer bench holds the slicer
@@ -70,66 +70,66 @@ Every row is met. The items of the project that are not met are in `signoff/pend
 
 | Row | Limit | tt | All corners | Status | Source |
 | --- | --- | --- | --- | --- | --- |
-| function_tt | <= -28 dB | -47.76 to -44.88 | -47.76 to -44.88 | met | transistors, extracted core |
-| function | <= -28 dB | -47.76 to -44.88 | -52.24 to -42.68 | met | transistors, extracted core |
-| startup_cycles | <= 40 cycles | 7 to 27 | 2 to 30 | met | transistors, extracted core |
-| powerup_cycles | <= 40 cycles | 21 to 36 | 5 to 36 | met | transistors, extracted core |
-| amplitude_i | 30 to 50 mV | 40.1 to 42.83 | 36.29 to 44.78 | met | transistors, extracted core |
-| amplitude_q | 30 to 50 mV | 38.29 to 43.91 | 35.64 to 46 | met | transistors, extracted core |
-| amplitude_loop | <= 2 % | 0.05083 to 0.06955 | 0.0268 to 0.6326 | met | transistors, extracted core |
-| coverage_low_code0 | <= 18 kHz | 12.73 to 14.74 | 10.86 to 17.53 | met | transistors, extracted core |
-| coverage_low_code255 | >= 220 kHz | 263.3 to 307.6 | 228.1 to 361.2 | met | transistors, extracted core |
+| function_tt | <= -28 dB | -47.78 to -44.87 | -47.78 to -44.87 | met | transistors, extracted core |
+| function | <= -28 dB | -47.78 to -44.87 | -52.25 to -42.68 | met | transistors, extracted core |
+| startup_cycles | <= 40 cycles | 3 to 20 | 3 to 22 | met | transistors, extracted core |
+| powerup_cycles | <= 40 cycles | 22 to 36 | 5 to 36 | met | transistors, extracted core |
+| amplitude_i | 30 to 50 mV | 40.11 to 42.84 | 36.28 to 44.77 | met | transistors, extracted core |
+| amplitude_q | 30 to 50 mV | 38.29 to 43.92 | 35.64 to 46 | met | transistors, extracted core |
+| amplitude_loop | <= 2 % | 0.02049 to 0.07467 | 0.02049 to 0.8392 | met | transistors, extracted core |
+| coverage_low_code0 | <= 18 kHz | 12.73 to 14.75 | 10.86 to 17.53 | met | transistors, extracted core |
+| coverage_low_code255 | >= 220 kHz | 263.3 to 307.7 | 228.2 to 361.2 | met | transistors, extracted core |
 | coverage_high_code0 | <= 180 kHz | 131.4 to 150.9 | 113.5 to 176.1 | met | transistors, extracted core |
-| coverage_high_code255 | >= 2200 kHz | 2676 to 3110 | 2379 to 3568 | met | transistors, extracted core |
+| coverage_high_code255 | >= 2200 kHz | 2663 to 3097 | 2341 to 3577 | met | transistors, extracted core |
 | thd_20k | <= -28 dB | -44.5 | -44.95 to -43.77 | met | transistors, extracted core |
 | thd_20k_freq | 19 to 21 kHz | 20.28 | 20.28 to 20.61 | met | transistors, extracted core |
-| thd_2m | <= -28 dB | -48.89 | -52.55 to -47.06 | met | transistors, extracted core |
-| thd_2m_freq | 1900 to 2100 kHz | 1958 | 1943 to 1990 | met | transistors, extracted core |
+| thd_2m | <= -28 dB | -49.08 | -52.54 to -47.19 | met | transistors, extracted core |
+| thd_2m_freq | 1900 to 2100 kHz | 1999 | 1990 to 1999 | met | transistors, extracted core |
 | thd_20k_stretch | <= -35 dB | -44.5 | -44.95 to -43.77 | met (stretch) | transistors, extracted core |
-| thd_2m_stretch | <= -35 dB | -48.89 | -52.55 to -47.06 | met (stretch) | transistors, extracted core |
-| quadrature | 87 to 93 deg | 88.77 to 92.72 | 88.77 to 92.72 | met | transistors, extracted core |
-| quadrature_freq | 190 to 210 kHz | 190.1 to 206.3 | 190.1 to 206.3 | met | transistors, extracted core |
-| power | <= 0.5 mW | 0.2165 | 0.2165 | met | transistors, extracted core |
+| thd_2m_stretch | <= -35 dB | -49.08 | -52.54 to -47.19 | met (stretch) | transistors, extracted core |
+| quadrature | 87 to 93 deg | 88.82 to 92.67 | 88.82 to 92.67 | met | transistors, extracted core |
+| quadrature_freq | 190 to 210 kHz | 193.8 to 205.8 | 193.8 to 205.8 | met | transistors, extracted core |
+| power | <= 0.5 mW | 0.2208 | 0.2208 | met | transistors, extracted core |
 | replica_phase_margin | >= 45 deg | 72.2 to 76.76 | 71.2 to 77.3 | met | transistors, extracted core |
-| search | <= 5 % | 3.114 | 2.789 to 3.328 | met | model fitted to transistors, extracted core |
-| model_agreement | <= 3 % | 2.175 | 1.959 to 2.175 | met | model fitted to transistors, extracted core |
+| search | <= 5 % | 3.121 | 2.789 to 3.328 | met | model fitted to transistors, extracted core |
+| model_agreement | <= 3 % | 2.023 | 1.758 to 2.023 | met | model fitted to transistors, extracted core |
 | logic_bench | <= 0 checks | 0 | 0 | met | logic RTL in Icarus |
 | logic_reset | <= 0 outputs | 0 | 0 | met | logic RTL in Icarus |
 | flow_route | <= 0 violations | 0 | 0 | met | routed logic, stock flow |
 | flow_setup_slack | >= 0 ns | 51.73 | 51.73 | met | routed logic, stock flow |
 | flow_hold_slack | >= 0 ns | 0.103 | 0.103 | met | routed logic, stock flow |
-| quadrature_amplitude_i | 30 to 50 mV | 33.89 to 46.86 | 33.89 to 46.86 | met | transistors, extracted core |
-| quadrature_amplitude_q | 30 to 50 mV | 32.95 to 46.8 | 32.95 to 46.8 | met | transistors, extracted core |
+| quadrature_amplitude_i | 30 to 50 mV | 33.8 to 46.15 | 33.8 to 46.15 | met | transistors, extracted core |
+| quadrature_amplitude_q | 30 to 50 mV | 32.67 to 45.82 | 32.67 to 45.82 | met | transistors, extracted core |
 | quadrature_corners | 88 to 92 deg | 90.25 to 90.3 | 89.89 to 90.38 | met | transistors, extracted core |
-| powerup_settling | <= 70 us | 17.99 to 32.27 | 17.99 to 41.95 | met | transistors, extracted core |
-| slicer_shift | -0.3 to 0.3 % | -0.008565 to 0.006494 | -0.008565 to 0.01565 | met | transistors, extracted core |
+| powerup_settling | <= 70 us | 17.99 to 32.48 | 17.99 to 41.95 | met | transistors, extracted core |
+| slicer_shift | -0.3 to 0.3 % | -0.005499 to 0.006069 | -0.005499 to 0.01557 | met | transistors, extracted core |
 | slicer_edges | 0 to 0 edges | 0 | 0 | met | slicer schematic |
 | slicer_edges_mismatch | 0 to 0 edges | 0 | 0 | met | slicer schematic |
 | slicer_off | <= 10 nA | 0.05745 | 0.04992 to 0.1123 | met | slicer schematic |
 | comp_loop_gain | <= -1 dB | -7.278 to -7.088 | -7.757 to -6.765 | met | transistors, extracted core |
-| midband_amplitude_i | 30 to 50 mV | 39.59 to 39.67 | 36.46 to 42.33 | met | transistors, extracted core |
-| midband_amplitude_q | 30 to 50 mV | 38.88 to 39.64 | 35.77 to 42.84 | met | transistors, extracted core |
-| dc_offset_i | -4 to 4 mV | -0.01048 to -0.001024 | -0.0236 to -0.0002084 | met | transistors, extracted core |
-| dc_offset_q | -4 to 4 mV | -0.05433 to 1.369 | -0.2684 to 1.819 | met | transistors, extracted core |
-| trim_centred | -80 to 80 % | -18.06 to 13.25 | -18.25 to 22.07 | met | transistors, extracted core |
+| midband_amplitude_i | 30 to 50 mV | 39.58 to 39.68 | 36.5 to 42.33 | met | transistors, extracted core |
+| midband_amplitude_q | 30 to 50 mV | 38.89 to 39.63 | 35.77 to 42.84 | met | transistors, extracted core |
+| dc_offset_i | -4 to 4 mV | -0.01046 to -0.0009372 | -0.02329 to 0.0002022 | met | transistors, extracted core |
+| dc_offset_q | -4 to 4 mV | -0.05434 to 1.369 | -0.2689 to 1.819 | met | transistors, extracted core |
+| trim_centred | -80 to 80 % | -18.07 to 13.25 | -18.24 to 22.07 | met | transistors, extracted core |
 
 Rows from quadrature_amplitude_i down are this project's own. The mismatch rows run 20 samples in
 each range at tt, and every sample oscillates. Their worst samples and margins are:
 
 | Row | Limit | Worst sample | Margin |
 | --- | --- | --- | --- |
-| quadrature | 87 to 93 deg | 92.72 deg (high range, sample 8) | 0.28 deg |
-| quadrature_freq | 190 to 210 kHz | 190.1 kHz (high range, sample 8) | 0.1 kHz |
-| quadrature_amplitude_i | 30 to 50 mV | 33.89 mVpp (high range, sample 20) | 3.89 mVpp |
-| quadrature_amplitude_q | 30 to 50 mV | 32.95 mVpp (high range, sample 8) | 2.95 mVpp |
+| quadrature | 87 to 93 deg | 92.67 deg (high range, sample 8) | 0.33 deg |
+| quadrature_freq | 190 to 210 kHz | 193.8 kHz (high range, sample 2) | 3.8 kHz |
+| quadrature_amplitude_i | 30 to 50 mV | 33.80 mVpp (low range, sample 13) | 3.80 mVpp |
+| quadrature_amplitude_q | 30 to 50 mV | 32.67 mVpp (high range, sample 8) | 2.67 mVpp |
 | slicer_edges_mismatch | 0 edges | 0 in all 80 samples | 0 |
 
-The quadrature phase has a mean of 90.29 deg (sd 0.28 deg) in the low range and 90.14 deg (sd
-1.00 deg) in the high range, and stays between 89.89 and 90.38 deg at tt, slow and fast
-(quadrature_corners). The high-range samples spread from 88.77 to 92.72 deg, so the aim of every
+The quadrature phase has a mean of 90.29 deg (sd 0.27 deg) in the low range and 90.15 deg (sd
+1.01 deg) in the high range, and stays between 89.89 and 90.38 deg at tt, slow and fast
+(quadrature_corners). The high-range samples spread from 88.82 to 92.67 deg, so the aim of every
 sample within 88 to 92 deg is not met (`signoff/pending`, design notes). The frequency of the
 quadrature bench comes from one secant correction of the code, whose step near 200 kHz in the high
-range is about 7 %, which sets the margin of quadrature_freq. The power-up time is 100 us from the
+range is about 7 %. The power-up time is 100 us from the
 start of a 10 us supply ramp: the slowest bias output settles to 1 % within 42 us at every corner
 (powerup_settling). The DC offset of the in-phase output at code 128 is below 0.03 mV and that of the
 quadrature output lies between -0.3 mV and +1.9 mV over the corners (dc_offset_i and dc_offset_q),
@@ -159,14 +159,14 @@ rather than sheets.
 
 `signoff/wien_core.toml` signs the core off on its own, and `signoff/oveq.toml` simulates the same
 extracted core in all of its benches. `signoff run signoff/wien_core.toml` of this design (commit
-ba5d2b1) ended in SIGNOFF PASS:
+1413cc1) ended in SIGNOFF PASS:
 
 | Check | Result |
 | --- | --- |
 | drc | no violation in the kit's KLayout deck or in Magic |
 | lvs | match with the 72 devices of the schematic |
 | pex | 1371 fF of wiring capacitance |
-| function_extracted | -52.2 dB to -42.7 dB over tt, slow and fast in both ranges (limit -28 dB) |
+| function_extracted | -52.3 dB to -42.7 dB over tt, slow and fast in both ranges (limit -28 dB) |
 | fault c2_plates_swapped | caught by lvs |
 | size | 120.1 um by 188.2 um, 22,597 um2 |
 
@@ -176,10 +176,10 @@ Its midband bench (extracted core, every other block as schematic):
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | low | 158.5 | -44.9 | 39.7 | 38.9 | 1.37 | 90.4 |
 | tt | high | 1610 | -47.8 | 39.6 | 39.6 | -0.05 | 89.9 |
-| slow | low | 144.4 | -46.1 | 41.8 | 41.2 | 1.64 | 90.2 |
+| slow | low | 144.4 | -46.1 | 41.9 | 41.3 | 1.64 | 90.2 |
 | slow | high | 1477 | -45.3 | 42.3 | 42.8 | -0.27 | 89.8 |
 | fast | low | 169.3 | -42.7 | 36.8 | 35.8 | 1.82 | 90.4 |
-| fast | high | 1695 | -52.2 | 36.5 | 36.2 | 0.87 | 89.7 |
+| fast | high | 1695 | -52.3 | 36.5 | 36.3 | 0.87 | 89.7 |
 
 ![Layout of the Wien core, from `make layout-png`](doc/wien_core_layout.png)
 
