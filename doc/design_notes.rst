@@ -1188,7 +1188,8 @@ Corner crossings after the quadrature repairs
 ---------------------------------------------
 
 ``make crossings`` was run twice on the repaired design (extracted core, other blocks schematic,
-8 cores). The first run met every row but one: dc_offset_q read -4.32 mV at fs, 1.9 V, 0 C in the
+8 cores), the second time at commit 7c0b23d, before the detector's start-up preset, which acts only
+while en is low. The first run met every row but one: dc_offset_q read -4.32 mV at fs, 1.9 V, 0 C in the
 high range, while the case that had missed before (sf, 1.7 V, 70 C, high range) had fallen from
 4.30 mV to 2.10 mV. The common-mode load of the sense outputs halves their DC gain from an input
 offset, so the sense outputs now settle about half as far above the network's trip point, and the
