@@ -1084,23 +1084,25 @@ Quadrature phase in both ranges
 -------------------------------
 
 The low range had no compensation, so the lag of the capacitance on Y stayed in its phase (mean
-88.32 deg over 20 samples). A segment of one long device of each type a half now drives Y from the
-sense outputs in the low range only. Its first cut (NMOS 0.5/1.42, PMOS 0.5/3) gave 91.14 deg, and
-its NMOS was stronger than its PMOS at the level of the sense outputs, so it pulled Y down: the
-in-phase to quadrature DC offset at code 128 in the low range read +2.39 mV with the segment and
--0.97 mV without it (midband testbench, tt, schematic). The lengths now set both its share and its
-balance (NMOS 0.5/4.3, PMOS 0.5/3), and dc_offset_q reads 1.4 mV to 1.8 mV in the low range over the
-corners.
+88.32 deg over 20 samples, quadrature testbench, tt, extracted core). A segment of one long device
+of each type a half now drives Y from the sense outputs in the low range only. Its first cut (NMOS
+0.5/1.42, PMOS 0.5/3) gave a mean of 91.14 deg on the same testbench, and its NMOS was stronger than its
+PMOS at the level of the sense outputs, so it pulled Y down: the in-phase to quadrature DC offset at
+code 128 in the low range read +2.39 mV with the segment and -0.97 mV without it (midband testbench,
+tt, schematic). The lengths now set both its share and its balance (NMOS 0.5/4.3, PMOS 0.5/3), and
+dc_offset_q reads 1.4 mV to 1.8 mV in the low range over the corners (full run at commit 1413cc1,
+extracted core).
 
 The high-range spread was first taken to come from mismatch of the compensation units. A run with
 the compensation switched off (quadrature testbench, tt, high range, 20 samples, schematic) gave a
 standard deviation of 0.58 deg against 0.79 deg with it on, so the compensation path adds about as
 much as the rest of the network. Units of four times the NMOS area and twice the PMOS area, at twice
-the channel length, left the spread where it was (0.94 deg against 0.98 deg, extracted core), let the
-phase move from 92.0 deg at the slow corner to 88.5 deg at the fast corner, because the longer units
-no longer track the network's own devices, and raised comp_loop_gain to +1.7 dB (slow, code 255,
-limit -1 dB). Scratch copies, each against the copy it came from with the same 20 seeds (high
-range, tt), gave:
+the channel length, left the spread where it was (0.94 deg against 0.98 deg, extracted core), let
+the phase move from 92.0 deg at the slow corner to 88.5 deg at the fast corner (quadrature testbench
+without samples, extracted core), because the longer units no longer track the network's own
+devices, and raised comp_loop_gain to +1.7 dB (comp_loop testbench, slow, code 255, extracted core,
+limit -1 dB). Scratch copies, each against the copy it came from with the same 20 seeds (high range,
+tt), gave:
 
 .. list-table::
    :header-rows: 1
@@ -1127,21 +1129,22 @@ range, tt), gave:
      - schematic
      - 0.88 deg against 1.00 deg
 
-No single group of devices carries the spread. Over every set of 20
-high-range samples the phase follows the ratio of the quadrature to the in-phase amplitude
-(correlation -0.64 to -0.72), that is, the ratio of G1 to G2 of the network. That cause is not
-repaired here.
+No single group of devices carries the spread. Over every set of 20 high-range samples the phase
+follows the ratio of the quadrature to the in-phase amplitude (correlation -0.64 to -0.72 over three
+such sets, extracted core and schematic), that is, the ratio of G1 to G2 of the network. That cause
+is not repaired here.
 
 With the units back at the network's lengths (NMOS at L = 0.35 um, PMOS at 1 um) the corners agreed
 within 1.1 deg, but the gain needed to centre the phase took comp_loop_gain to -0.46 dB at the fast
-corner. The common-mode loop is the compensation, the gain stage and the sense outputs, and only
-the difference of the two sense outputs is wanted. Each sense output is now loaded by a diode of
-three quarters of its former load and by a cross-coupled device of one quarter, from the other
-output. The difference sees the former load and the common mode twice that, so the loop gain fell by
-about 6 dB (-6.5 dB to -7.5 dB at tt, slow and fast, both code ends) and the phase over the corners
-lies between 89.8 and 90.3 deg in both ranges. The phase is flat over the high range at tt: 90.39
-deg at code 0 and 90.14 deg at code 64 (midband testbench, extracted core, before the last width
-change of the compensation).
+corner (quadrature and comp_loop testbenches, extracted core). The common-mode loop is the
+compensation, the gain stage and the sense outputs, and only the difference of the two sense outputs
+is wanted. Each sense output is now loaded by a diode of three quarters of its former load and by a
+cross-coupled device of one quarter, from the other output. The difference sees the former load and
+the common mode twice that, so the loop gain fell by about 6 dB (-6.5 dB to -7.5 dB at tt, slow and
+fast, both code ends) and the phase over the corners lies between 89.8 and 90.3 deg in both ranges
+(comp_loop and quadrature testbenches, extracted core). The phase is flat over the high range at tt:
+90.39 deg at code 0 and 90.14 deg at code 64 (midband testbench, extracted core, before the last
+width change of the compensation).
 
 After the detector repair and that width change (compensation NMOS 1.28/0.35, PMOS 1.71/1), the
 quadrature testbench (tt, 20 samples in each range, extracted core) gives:
@@ -1165,12 +1168,12 @@ quadrature testbench (tt, 20 samples in each range, extracted core) gives:
 Both means lie within 0.5 deg of 90 deg. The DC balance of the compensation and the larger low-range
 capacitors followed (next sections). The full run at commit 1413cc1 gives 90.29 deg (sd 0.27 deg,
 89.70 to 90.87 deg) in the low range and 90.15 deg (sd 1.01 deg, 88.82 to 92.67 deg) in the high
-range, and 89.89 to 90.38 deg over tt, slow and fast. One high-range sample lies above 92 deg, so the
-aim of every sample within 88 to 92 deg is missed by 0.67 deg, while the quadrature row (87 to
-93 deg) is met. The repair that would narrow the spread is less capacitance on Y, because the compensation then
-has less to cancel. The gain stage and the trim pairs carry most of it, and both share the network's
-finger and channel length, so shortening them moves the gain ratio and the output conductance at A
-over the corners. That change is left for a later revision of the core.
+range, and 89.89 to 90.38 deg over tt, slow and fast. One high-range sample lies above 92 deg, so
+the aim of every sample within 88 to 92 deg is missed by 0.67 deg, while the quadrature row (87 to
+93 deg) is met. The repair that would narrow the spread is less capacitance on Y, because the
+compensation then has less to cancel. The gain stage and the trim pairs carry most of it, and both
+share the network's finger and channel length, so shortening them moves the gain ratio and the
+output conductance at A over the corners. That change is left for a later revision of the core.
 
 Low-range compensation moved the frequency plan
 -----------------------------------------------
@@ -1181,23 +1184,24 @@ conductance across C2 and raises the low-range frequency by about 6 % at every c
 segment switched off the same case reads 17.32 kHz, against 18.92 kHz with it (coverage testbench,
 fast, code 0, low range, 0 C, schematic). The low-range bank capacitors are now 9 % larger (C1 bank
 21.7 pF, C2 bank 16.6 pF), which puts both code ends at about the same margin: code 0 reads at most
-17.53 kHz and code 255 at least 228.1 kHz over tt, slow and fast at 0 C and 70 C (coverage testbench,
-extracted core). The low-range phase at tt, slow and fast stays between 89.96 and 90.38 deg.
+17.53 kHz and code 255 at least 228.1 kHz over tt, slow and fast at 0 C and 70 C (coverage
+testbench, extracted core). The low-range phase at tt, slow and fast stays between 89.96 and 90.38
+deg (quadrature testbench without samples, extracted core).
 
 Corner crossings after the quadrature repairs
 ---------------------------------------------
 
-``make crossings`` was run twice on the repaired design (extracted core, other blocks schematic,
-8 cores), the second time at commit 7c0b23d, before the detector's start-up preset, which acts only
-while en is low. The first run met every row but one: dc_offset_q read -4.32 mV at fs, 1.9 V, 0 C in the
-high range, while the case that had missed before (sf, 1.7 V, 70 C, high range) had fallen from
+``make crossings`` was run twice on the repaired design (extracted core, other blocks schematic, 8
+cores), the second time at commit 7c0b23d, before the detector's start-up preset, which acts only
+while en is low. The first run met every row but one: dc_offset_q read -4.32 mV at fs, 1.9 V, 0 C in
+the high range, while the case that had missed before (sf, 1.7 V, 70 C, high range) had fallen from
 4.30 mV to 2.10 mV. The common-mode load of the sense outputs halves their DC gain from an input
 offset, so the sense outputs now settle about half as far above the network's trip point, and the
 compensation PMOS, which had been widened for the old level, pushed Y up by about 2.4 mV at every
-corner. The skewed corners move the trip point of the compensation against that of the sense load
-by about 3.2 mV either way. The compensation's N to P balance is now set for no DC at tt (NMOS
-1.36/0.35, PMOS 1.55/1), which gives +3.35 mV at sf and -3.10 mV at fs (midband testbench,
-crossing configuration, high range). The second run gave:
+corner. The skewed corners move the trip point of the compensation against that of the sense load by
+about 3.2 mV either way. The compensation's N to P balance is now set for no DC at tt (NMOS
+1.36/0.35, PMOS 1.55/1), which gives +3.35 mV at sf and -3.10 mV at fs (midband testbench, crossing
+configuration, high range). The second run gave:
 
 - function: met, -40.6 dB at worst (fs, 1.9 V, 0 C, low range).
 - midband_amplitude_i and midband_amplitude_q: met, 36.2 mVpp to 44.0 mVpp.

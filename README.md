@@ -66,7 +66,8 @@ alone, on its schematic. The model rows come from the `model` bench, which fits 
 transistor runs of the same corner and runs the search logic with it in Icarus. Each cell gives the
 range of the figure over the runs of that row (tt, or tt, slow and fast with their temperatures,
 codes and mismatch samples). The table is printed by `python3 python/datasheet_table.py --markdown`.
-Every row is met. The items of the project that are not met are in `signoff/pending`.
+Every row is met. `signoff/pending` lists the project's items that are not met, and the locked
+row of the amplitude detector's own configuration, which comes with the drawn detector.
 
 | Row | Limit | tt | All corners | Status | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -133,7 +134,8 @@ range is about 7 %. The power-up time is 100 us from the
 start of a 10 us supply ramp: the slowest bias output settles to 1 % within 42 us at every corner
 (powerup_settling). The DC offset of the in-phase output at code 128 is below 0.03 mV and that of the
 quadrature output lies between -0.3 mV and +1.9 mV over the corners (dc_offset_i and dc_offset_q),
-and between -3.1 mV and +3.4 mV at the corner crossings of `make crossings`. The tone measurement
+and between -3.1 mV and +3.4 mV at the corner crossings of `make crossings` (extracted core, commit
+7c0b23d). The tone measurement
 refuses a window in which the cycle amplitudes of either output spread more than 5 % of their mean,
 because THD and phase would then read the envelope. The model is checked against the transistors
 at codes 15, 85 and 170, which between them set every DAC bit, and its slicer threshold is fitted at
