@@ -16,8 +16,8 @@ vrange range_s 0 {vdd*range_hi}
 rrange range_s range 1k
 
 * slicer gate as the logic drives it, on from enable unless ovr_level is 1
-.param ovr_level=1
-vslc slicer_on_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd*(1-ovr_level)})
+.param ovr_level=1 tslicer={ten}
+vslc slicer_on_s 0 pwl(0 0 {tslicer} 0 {tslicer+1n} {vdd*(1-ovr_level)})
 rslc slicer_on_s slicer_on 1k
 
 * code pins

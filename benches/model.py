@@ -141,6 +141,8 @@ von ondrive 0 pulse(0 {{vdd}} {{ton}} 1n 1n 1 2)
 ron ondrive on 1k
 
 xdut vdd 0 ap an on clk slicer
+.param twake={{ton}}
+.include {ROOT}/benches/wake_steps.spice
 cclk clk 0 5f
 xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
 """

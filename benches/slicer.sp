@@ -1,7 +1,8 @@
 * slicer edge count, wake-up and supply current
 .include ../spice/slicer.spice
+.include edge_count.spice
 
-.param vdd=1.8 fsig=20k amp_mv=22
+.param vdd=1.8 fsig=20k amp_mv=22 offset_mv=0 tsettle=3u
 .param period={1/fsig} ton=20u ncyc=10
 
 * a node capacitance of 10 pF with the source resistance scaled as 1/fsig gives the same 32 deg lag
@@ -9,17 +10,17 @@
 .param rnet={1e10/fsig} cnet=10p
 .param lag={6.2832e10*cnet} vpeak={amp_mv*1e-3*sqrt(1+lag*lag)}
 
-* count window of whole cycles, opened at the first positive peak of the source 3 us after enable;
+* count window of whole cycles, opened at the first positive peak of the source tsettle after enable;
 * the clock rises after the falling crossing of A+, so it is low at both ends of the window
-.param tstart={(ceil((ton+3u)*fsig-0.25)+0.25)*period}
+.param tstart={(ceil((ton+tsettle)*fsig-0.25)+0.25)*period}
 .param tstop={tstart+ncyc*period}
 
 vsup vdd 0 {vdd}
 vload vload 0 {vdd}
 
-* wien nodes
-vsp srcp 0 sin(0.4 {vpeak} {fsig} 0 0 0)
-vsn srcn 0 sin(0.4 {vpeak} {fsig} 0 0 180)
+* wien nodes, offset_mv apart at dc
+vsp srcp 0 sin({0.4+0.5e-3*offset_mv} {vpeak} {fsig} 0 0 0)
+vsn srcn 0 sin({0.4-0.5e-3*offset_mv} {vpeak} {fsig} 0 0 180)
 rnp srcp ap {rnet}
 rnn srcn an {rnet}
 cnp ap 0 {cnet}
@@ -30,24 +31,15 @@ von ondrive 0 pulse(0 {vdd} {ton} 1n 1n 1 2)
 ron ondrive on 1k
 
 xdut vdd 0 ap an on clk slicer
+.param twake={ton}
+.include wake_steps.spice
 
 * clock load
 cclk clk 0 5f
 xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
 
-* ripple counter of rising edges
-aclock [clk] [edge] sense
-.model sense adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
-abit0 bit0n edge null null bit0 bit0n toggle
-abit1 bit1n bit0n null null bit1 bit1n toggle
-abit2 bit2n bit1n null null bit2 bit2n toggle
-abit3 bit3n bit2n null null bit3 bit3n toggle
-abit4 bit4n bit3n null null bit4 bit4n toggle
-abit5 bit5n bit4n null null bit5 bit5n toggle
-.model toggle d_dff(ic=0)
-abits [bit0 bit1 bit2 bit3 bit4 bit5] [count0 count1 count2 count3 count4 count5] weight
-.model weight dac_bridge(out_low=0 out_high=1)
-bcount count 0 v={v(count0)+2*v(count1)+4*v(count2)+8*v(count3)+16*v(count4)+32*v(count5)}
+* rising edges
+xcount clk count edge_count
 
 .tran {period/400} {tstop+period/8} 0 {period/200}
 .save v(clk) v(count) i(vsup) v(xdut.hold)

@@ -6,6 +6,8 @@ OVEQ slicer_shift: frequency with the slicer gated off and on
 .csparam tstop={ten + ncycles/fest}
 .csparam tmax={1/(100*fest)}
 .include drive.spice
+.param twake={ten}
+.include wake_steps.spice
 .control
 save i_p i_n
 
