@@ -1258,3 +1258,58 @@ gives 1.00 to 1.55 times (1.53 at tt, 1.55 at slow, both at code 255 in the high
 outputs start at 0.62 to 0.97 of their final amplitude. The rest of the overshoot is the loop's
 answer to that low start through the proportional path, and ``signoff/pending`` keeps it with this
 figure. startup_cycles reads at most 22 cycles and powerup_cycles 36 cycles.
+
+Slicer held off by a DC offset between A+ and A-
+------------------------------------------------
+
+A mismatch sample of the analog part (every block as transistors, extracted core, tt, low range,
+code 128, slicer gated on 40 cycles after enable) sat with A+ - A- 42.8 mV off at DC against a
+43 mV peak, and the slicer gave 1 rising edge in 13 cycles. That sample does not occur among the
+project's seeds. The ``slicer_inplace`` testbench, which counts slicer edges against cycles of
+A+ - A- on the running oscillator in that set-up (wake-up solved in steps of 1 ns to 5 ns), gave
+one edge a cycle in all 60 of its samples before the repair: the DC of A+ - A- lies between
+-28.6 mV and +17.7 mV at low-range codes 128 and 5 and between -16.7 mV and +9.0 mV at high-range
+code 128, against peaks of 38 mV to 50 mV. The slicer testbench with A+ and A- 60 mV apart at DC
+(``offset_mv``), beyond the 44 mV peak of their difference, and its count window opened 100 us
+after enable, gave no edge at tt and slow at 20 kHz and 2 MHz, and lost 4 of 10 edges at fast and
+2 MHz (schematic).
+
+The cause is the coupling. While the shorts are closed, half of each coupling capacitor sits on the
+opposite A node, so the charge held at release carries no sample of the sine. Once that half
+returns to its own node, xp - xn equals the auto-zeroed difference of the trip points plus the
+capacitive fraction (0.38) of A+ - A-, DC included. A network offset larger than the peak leaves
+both inverters on one side of their trip points. Nothing pulled x back: the open short leaks so
+little that x keeps its level for seconds, except at 70 C, where its leakage let the fast corner
+recover at 20 kHz.
+
+Each side now has an offset servo, a follower of tens of pA from y back to x (an NMOS pair of
+0.42/1 with a PMOS mirror and a 0.42/16 tail, biased from the slicer's own bias branch through
+two mirror steps of 88 nA and 2.4 nA at tt). While y swings, the pair is saturated, so x moves at the tail current over its
+265 fF (0.1 mV/us to 0.3 mV/us) toward the level at which y spends half of each cycle above x,
+which is the inverter's trip point in the mean. The servo's own offset reaches x divided by the
+inverter gain, below 1 mV. The first cut had a tail of 0.49 nA (tt), which followed the sine
+itself: x kept only 8.7 mVpp of its 17.8 mVpp at 20 kHz and 22 mV. The tail is now 74 pA at tt
+(63 pA at slow, 94 pA at fast, from an operating point with the slicer on), and x keeps its full
+swing at 20 kHz.
+
+After the repair (``signoff sim`` of the slicer testbench, schematic):
+
+- With A+ and A- 60 mV apart at DC, every cycle is counted from 100 us after enable at tt, slow and
+  fast, at 7 mV and 22 mV and at 20 kHz and 2 MHz, and over 20 mismatch samples at tt and 22 mV
+  (80 runs). With A+ 60 mV above A- at 2 MHz, the first edge comes 34 us (tt, 22 mV) to 85 us
+  (slow, 7 mV) after enable, and 25 us to 36 us over the samples at tt and 22 mV.
+- With no offset and the window 3 us after enable, slicer_edges and slicer_edges_mismatch are met
+  as before (80 samples at tt). The wake-up takes 0.81 us at tt, 2.13 us at slow and 0.38 us at
+  fast, against 0.79 us, 2.06 us and 0.38 us before. The supply current when on is 3.9 uA to 4.2 uA
+  at tt, and slicer_off reads 0.069 nA at tt, 0.060 nA at slow and 0.127 nA at fast.
+- slicer_shift reads 0.0007 % to 0.098 % at tt, slow and fast (extracted core), against -0.0055 % to
+  +0.016 % before. The servo's conductance reaches A through the coupling capacitor, and the largest
+  shift is at code 0, where G1 is smallest. The model bench at tt gives search 3.121 % and
+  model_agreement 2.021 %, with the slicer threshold fitted on the repaired slicer.
+- ``slicer_inplace`` (extracted core, tt, 20 samples at each of low-range codes 128 and 5 and
+  high-range code 128) counts every cycle in all 60 samples, with the DC offsets given above.
+
+The slicer testbench's maximum step (a two-hundredth of the period, 250 ns at 20 kHz) did not solve
+the wake-up, which takes 0.4 us to 2.6 us. Every testbench that enables the slicer now carries a
+source with breakpoints every 10 ns for 4.5 us from enable, which holds the step between 1 ns and
+5 ns through the wake-up.

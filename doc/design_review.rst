@@ -224,7 +224,7 @@ Repairs after the quadrature review
 -----------------------------------
 
 A review of the netlists, the layout, the model and the logic after the drawn core was in found the
-cases below. Phase and amplitude figures are from the quadrature testbench at tt with 20 mismatch
+cases RW1 to RW8 below, and later runs of the whole circuit found RW9. Phase and amplitude figures are from the quadrature testbench at tt with 20 mismatch
 samples in each range and the extracted core, the fixed ones from the full run at commit 1413cc1.
 
 .. list-table::
@@ -307,3 +307,8 @@ samples in each range and the extracted core, the fixed ones from the full run a
        a slicer run on a rising sine. The table names the commit of its run.
      - Known-answer tests of each measurement, including missing and garbled records; ``search``
        and ``model_agreement``.
+   * - RW9
+     - A mismatch sample, A+ - A- 42.8 mV off at DC against a 43 mV peak, gave no slicer edges.
+     - high
+     - A follower of tens of pA from y to x on each side.
+     - ``slicer_inplace_low``, ``slicer_inplace_high`` and ``slicer_edges_offset``.

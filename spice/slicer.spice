@@ -67,8 +67,6 @@ cw_xn xn vss 1f $ estimate
 cw_kn kn vss 1f $ estimate
 
 * self-biased inverter, plus side
-* no resistor holds xp while on: the open short is the only path, and it leaks to yp alone, so xp
-* keeps its trip point for seconds and the coupling corner is far below 13 khz
 xm_head_p yp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_in_p yp xp fp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_load_p yp yp fp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets a gain near 20
@@ -93,6 +91,25 @@ xm_lift_n lift kick yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xm_park_n yn onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_load_n xn vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ swamps the miller change between on and off
 cw_yn yn vss 1f $ estimate
+
+* offset servo
+* after release x follows a+ - a- down to dc, so a network offset beyond the swing would park the
+* inverters on one side. a follower of tens of pa from y back to x lets x drift to where y spends
+* half of each cycle on either side of it, at 0.1 mv/us to 0.3 mv/us, while a 20 khz sine keeps its swing
+xm_sv_n sv_src nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sv_pd sv_src sv_src vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_sv_pc sv_bias sv_src vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sv_nd sv_bias sv_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 na at tt
+xm_st_p st_p sv_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 70 pa at tt
+xm_sa_p sd_p yp st_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sb_p xp xp st_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, little gate on x
+xm_sm_p sd_p sd_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_so_p xp sd_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_st_n st_n sv_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sa_n sd_n yn st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sb_n xn xn st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_sm_n sd_n sd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_so_n xn sd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * differential decision
 * the input pair drains only into diodes, so no high-gain node reaches yp and yn through the gate-drain overlap
