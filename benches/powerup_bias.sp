@@ -70,7 +70,7 @@ cqn q_n 0 100f
 .option method=gear
 
 .control
-save vdda err xdac.start_on xdac.fold_on xrail.start_on i(virail) i(vitrim) i(vihold) i(videt) i(viloop) i(vigm) i(viamp)
+save vdda err xdet.cs_i xdet.cs_q xdac.start_on xdac.fold_on xrail.start_on i(virail) i(vitrim) i(vihold) i(videt) i(viloop) i(vigm) i(viamp)
 tran 0.2u 300u 0 0.2u uic
 
 * last time each signal is more than 1 % from its mean over the last 50 steps (10 us)
@@ -89,6 +89,8 @@ let idet_off = abs(i(videt) - mean(i(videt)[first,last])) - 0.01*abs(mean(i(vide
 let iloop_off = abs(i(viloop) - mean(i(viloop)[first,last])) - 0.01*abs(mean(i(viloop)[first,last]))
 let igm_off = abs(i(vigm) - mean(i(vigm)[first,last])) - 0.01*abs(mean(i(vigm)[first,last]))
 let iamp_off = abs(i(viamp) - mean(i(viamp)[first,last])) - 0.01*abs(mean(i(viamp)[first,last]))
+let csi_off = abs(v(xdet.cs_i) - mean(v(xdet.cs_i)[first,last])) - 0.01*abs(mean(v(xdet.cs_i)[first,last]))
+let csq_off = abs(v(xdet.cs_q) - mean(v(xdet.cs_q)[first,last])) - 0.01*abs(mean(v(xdet.cs_q)[first,last]))
 
 * a signal that never settles keeps the end of the run as its time
 let t_vdda = time[last]
@@ -100,6 +102,8 @@ let t_idet = time[last]
 let t_iloop = time[last]
 let t_igm = time[last]
 let t_iamp = time[last]
+let t_csi = time[last]
+let t_csq = time[last]
 meas tran t_vdda when vdda_off=0 cross=last
 meas tran t_err when err_off=0 cross=last
 meas tran t_irail when irail_off=0 cross=last
@@ -109,6 +113,8 @@ meas tran t_idet when idet_off=0 cross=last
 meas tran t_iloop when iloop_off=0 cross=last
 meas tran t_igm when igm_off=0 cross=last
 meas tran t_iamp when iamp_off=0 cross=last
+meas tran t_csi when csi_off=0 cross=last
+meas tran t_csq when csq_off=0 cross=last
 
 let outputs = t_itrim
 let outputs = outputs + (t_ihold - outputs)*(t_ihold gt outputs)
@@ -116,12 +122,16 @@ let outputs = outputs + (t_idet - outputs)*(t_idet gt outputs)
 let outputs = outputs + (t_iloop - outputs)*(t_iloop gt outputs)
 let outputs = outputs + (t_igm - outputs)*(t_igm gt outputs)
 let outputs = outputs + (t_iamp - outputs)*(t_iamp gt outputs)
+let servo = t_csi
+let servo = servo + (t_csq - servo)*(t_csq gt servo)
 let settle = outputs
 let settle = settle + (t_vdda - settle)*(t_vdda gt settle)
 let settle = settle + (t_irail - settle)*(t_irail gt settle)
+let settle = settle + (servo - settle)*(servo gt settle)
 let vdda_settle_us = t_vdda*1e6
 let dac_settle_us = t_irail*1e6
 let outputs_settle_us = outputs*1e6
+let servo_settle_us = servo*1e6
 let settle_us = settle*1e6
 let margin_us = (tpu_cs - settle)*1e6
 let err_settle_us = t_err*1e6
@@ -136,6 +146,7 @@ let pull_gate_mv = pull_gate*1000
 echo "vdda_settle_us = $&vdda_settle_us"
 echo "dac_settle_us = $&dac_settle_us"
 echo "outputs_settle_us = $&outputs_settle_us"
+echo "servo_settle_us = $&servo_settle_us"
 echo "settle_us = $&settle_us"
 echo "margin_us = $&margin_us"
 echo "err_settle_us = $&err_settle_us"

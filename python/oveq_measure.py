@@ -345,6 +345,14 @@ def measure_startup(wave, enable, first, last):
     else:
         note(f"the outputs do not stay within {low:.0%} to {high:.0%} of their final amplitude "
              f"by cycle {last}, so no cycle count is given")
+
+    # smallest share of the final amplitude on either output from enable until both first reach
+    # the low edge of the band, which shows a start that dies out before it grows
+    if min(final_i, final_q) > HYSTERESIS_FLOOR:
+        share = np.minimum(amplitude_i / final_i, amplitude_q / final_q)
+        reached = np.flatnonzero(share >= low)
+        until = reached[0] + 1 if len(reached) else last
+        figures["envelope_min_pct"] = 100 * share[:until].min()
     figures.update({
         "vpp_i_mv": 1e3 * final_i,
         "vpp_q_mv": 1e3 * final_q,

@@ -326,9 +326,68 @@ def test_startup_command_line(tmp_path):
     wave = startup(logistic(0.021, 12, 2.0), logistic(0.019, 20, 3.0))
     write_wave(tmp_path / "wave.txt", wave["time"], vi=wave["vi"], vq=wave["vq"])
     result = figures(run("startup", "--enable", ENABLE, signoff_dir=tmp_path))
-    assert set(result) == {"freq_khz", "cycles", "vpp_i_mv", "vpp_q_mv", "envelope_pp_pct"}
+    assert set(result) == {"freq_khz", "cycles", "vpp_i_mv", "vpp_q_mv", "envelope_pp_pct",
+                           "envelope_min_pct"}
     assert result["vpp_i_mv"] == pytest.approx(42.0, rel=0.01)
     assert result["vpp_q_mv"] == pytest.approx(38.0, rel=0.01)
+
+
+def ring_and_regrow(amplitude, start, decay_cycles, t90_cycles):
+    # rings out of the hold offset at start times the final amplitude, dies away, and grows
+    # back to reach 90 % of final t90_cycles periods after enable
+    regrow = logistic(amplitude, t90_cycles, 1.5)
+    return lambda cycles: amplitude * start * np.exp(-np.maximum(cycles, 0) / decay_cycles) \
+        + regrow(cycles)
+
+
+def expected_envelope_min(*signals):
+    # smallest exact per-cycle share of final on either output, up to the first cycle in which
+    # both reach 90 %
+    fine = np.linspace(0, 1, 4001)
+    shares = []
+    for signal in signals:
+        amplitude = np.array([np.ptp(signal(k + fine)) for k in range(80)])
+        shares.append(amplitude / amplitude[60:80].mean())
+    share = np.minimum(*shares)
+    until = np.flatnonzero(share >= 0.9)[0] + 1
+    return 100 * share[:until].min()
+
+
+@pytest.mark.parametrize("dying", ["vi", "vq"])
+def test_startup_envelope_min_of_a_dying_start(dying):
+    # one output dies to about 2e-4 of final near cycle 9 before it grows back, the other
+    # grows steadily, in both orders
+    falling = ring_and_regrow(0.020, 0.5, 1.0, 25)
+    rising = logistic(0.018, 20, 3.0)
+    envelope_i, envelope_q = (falling, rising) if dying == "vi" else (rising, falling)
+    expected = expected_envelope_min(lambda c: envelope_i(c) * np.sin(2 * math.pi * c),
+                                     lambda c: envelope_q(c) * np.sin(2 * math.pi * c - math.pi / 2))
+    result = measure.measure_startup(startup(envelope_i, envelope_q), ENABLE, 60, 80)
+    assert 0.01 < expected < 0.05
+    assert result["envelope_min_pct"] == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("start, floor_pct", [(0.6, 36.2), (0.3, 25.0)])
+def test_startup_envelope_min_of_a_ring_out(start, floor_pct):
+    # rings out at start times final and sags before the loop brings it up, with the floor in
+    # the cycles where the ring-out has decayed and the regrowth has not yet come
+    sag = ring_and_regrow(0.020, start, 2.0, 8)
+    expected = expected_envelope_min(lambda c: sag(c) * np.sin(2 * math.pi * c),
+                                     lambda c: sag(c) * np.sin(2 * math.pi * c - math.pi / 2))
+    result = measure.measure_startup(startup(sag, sag), ENABLE, 60, 80)
+    assert expected == pytest.approx(floor_pct, abs=0.5)
+    assert result["envelope_min_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_startup_envelope_min_of_a_clean_start():
+    # grows from zero at enable and never sags: the floor is the first cycle, which spans the
+    # envelope from 0 to 0.44 of final and so reads 25.4 %
+    envelope = saturating(0.020, 4)
+    expected = expected_envelope_min(lambda c: envelope(c) * np.sin(2 * math.pi * c),
+                                     lambda c: envelope(c) * np.sin(2 * math.pi * c - math.pi / 2))
+    result = measure.measure_startup(startup(envelope, envelope), ENABLE, 60, 80)
+    assert expected == pytest.approx(25.4, abs=0.5)
+    assert result["envelope_min_pct"] == pytest.approx(expected, rel=0.02)
 
 
 # failures
@@ -346,7 +405,7 @@ def test_dead_oscillator_is_measured(tmp_path, command, noise):
         values = figures(result)
         assert "does not oscillate" in result.stderr
         assert values["vpp_i_mv"] < 1e-5
-        assert not {"freq_khz", "thd_db", "phase_deg", "cycles"} & set(values)
+        assert not {"freq_khz", "thd_db", "phase_deg", "cycles", "envelope_min_pct"} & set(values)
         if arguments[0] != "freq":
             assert values["vpp_q_mv"] < 1e-5
 
