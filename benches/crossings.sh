@@ -65,5 +65,6 @@ run midband --at range_hi=0,1
 run coverage
 run replica
 run powerup_bias --at range_hi=0,1 --at code=0,255
+run powerup --at range_hi=0,1
 run slicer --at fsig=20e3,2e6 --at amp_mv=7,22
 exit $status

@@ -1313,3 +1313,37 @@ The slicer testbench's maximum step (a two-hundredth of the period, 250 ns at 20
 the wake-up, which takes 0.4 us to 2.6 us. Every testbench that enables the slicer now carries a
 source with breakpoints every 10 ns for 4.5 us from enable, which holds the step between 1 ns and
 5 ns through the wake-up.
+
+Servo preset too weak after a supply ramp
+-----------------------------------------
+
+After the documented power-up (10 us ramp from 0 V with no operating point, en raised at 100 us,
+whole top level with the logic, code 0) the low-range start rang out of the hold offset, died to
+0.0003 % of its final amplitude at tt and 0.0026 % at slow, and grew back only from the simulator's
+residue (``envelope_min_pct`` of the powerup testbench, extracted core). powerup_cycles still read
+at most 36 cycles, because it counts only the cycles until both outputs stay within 10 % of their
+final amplitude.
+
+A hand run of the powerup_bias testbench at tt, code 0, low range (en held low, extracted core) with
+the detector's servo nodes saved gave cs_i at 0.204 V at 100 us against the 0.812 V of its replica
+cs_ref_i, and 0.436 V at 300 us (0.219 V against 0.662 V at slow). The preset switch was a PMOS of
+0.42/1 with its gate on en and its body on vdd, so at those levels its body sat 1 V above its
+source and it passed only a few nA into the 2 pF capacitor. At enable the correction sources then
+held x far from mid, the cells read a large amplitude, and the loop cut the gain until the network
+had nearly died. powerup_settling had watched VDDA, the DAC current and the bias outputs, all of
+which settle within 42 us, but not the servo levels, which took up to 299 us to settle to 1 %.
+
+Each preset switch is now a transmission gate: an lvt NMOS of 0.42/0.5 with its gate on the
+detector's inverted en joins the PMOS. In the same hand run cs_i meets its replica within 0.1 mV by
+100 us at tt, slow and fast, and at code 0 in the low range the servo levels settle within 12 us
+(tt) to 16 us (fast). After the repair (``signoff sim``, extracted core):
+
+- powerup_bias at tt, slow and fast, both ranges and code ends: the last of VDDA, the DAC current,
+  the bias outputs and the servo levels settles within 62.3 us (slow, code 0, high range, where
+  cs_ref_q itself follows the q servo's input until then), against the 70 us of powerup_settling.
+- powerup at tt, slow and fast, both ranges at code 0: envelope_min_pct reads 29.8 % to 57.7 %,
+  powerup_cycles 5 to 20 cycles, and the peak of the envelope (the root mean square of both
+  peak-to-peak amplitudes, cycle by cycle) lies at 1.00 to 1.25 times its final value.
+- startup at tt and slow, code 255, high range: the envelope peaks at 1.53 and 1.55 times its final
+  value, as before, because that testbench starts from an operating point in which the servo
+  levels have already settled.

@@ -224,7 +224,7 @@ Repairs after the quadrature review
 -----------------------------------
 
 A review of the netlists, the layout, the model and the logic after the drawn core was in found the
-cases RW1 to RW8 below, and later runs of the whole circuit found RW9. Phase and amplitude figures are from the quadrature testbench at tt with 20 mismatch
+cases RW1 to RW8 below, and later runs of the whole circuit found RW9 and RW10. Phase and amplitude figures are from the quadrature testbench at tt with 20 mismatch
 samples in each range and the extracted core, the fixed ones from the full run at commit 1413cc1.
 
 .. list-table::
@@ -312,3 +312,9 @@ samples in each range and the extracted core, the fixed ones from the full run a
      - high
      - A follower of tens of pA from y to x on each side.
      - ``slicer_inplace_low``, ``slicer_inplace_high`` and ``slicer_edges_offset``.
+   * - RW10
+     - After the documented power-up the start died to 0.0003 % of final, because the PMOS preset
+       left the servo capacitors near 0.2 V.
+     - high
+     - Transmission-gate presets.
+     - ``powerup_envelope_min`` and ``powerup_settling``, which watches the servo levels.

@@ -143,7 +143,10 @@ xm_vim cs_i va_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 * a cap returned to the replica's 200 kohm let the servo cancel part of the signal above 400 khz
 xm_rsi cs_ref_i cs_ref_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm_ki
 xm_rni cs_ref_i iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xm_ai
-xm_psi cs_i en cs_ref_i vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos, on with 0.95 v at ss where an nmos would not be
+* each preset switch is a transmission gate. the pmos alone, its body up to 1.1 v above the
+* replica level, passed a few na, and cs was still near 0.2 v when en rose 100 us after the ramp
+xm_psi cs_i en cs_ref_i vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_nsi cs_i enb_d cs_ref_i vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, still on at 1 v with vdd at 1.7 v
 xc_si cs_i vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xm_ki x_i cs_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_ai x_i iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about iamp/8, not critical
@@ -154,6 +157,7 @@ xm_vqm cs_q va_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xm_rsq cs_ref_q cs_ref_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_rnq cs_ref_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_psq cs_q en cs_ref_q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_nsq cs_q enb_d cs_ref_q vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc_sq cs_q vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xm_kq x_q cs_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_aq x_q iamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
