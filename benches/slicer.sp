@@ -41,7 +41,9 @@ xload clk 0 0 vload vload clkload sky130_fd_sc_hd__inv_1
 * rising edges
 xcount clk count edge_count
 
-.tran {period/400} {tstop+period/8} 0 {period/200}
+* at most 50 ns a step: at 7 mV and ss the decision crosses slowly, and coarser steps let the
+* clock dip for one point inside the counter's band, which it counted as a second edge
+.tran {min(period/400, 25n)} {tstop+period/8} 0 {min(period/200, 50n)}
 .save v(clk) v(count) i(vsup) v(xdut.hold)
 
 .meas tran count_start find v(count) at={tstart}

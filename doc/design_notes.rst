@@ -1282,37 +1282,51 @@ both inverters on one side of their trip points. Nothing pulled x back: the open
 little that x keeps its level for seconds, except at 70 C, where its leakage let the fast corner
 recover at 20 kHz.
 
-Each side now has an offset servo, a follower of tens of pA from y back to x (an NMOS pair of
-0.42/1 with a PMOS mirror and a 0.42/16 tail, biased from the slicer's own bias branch through
-two mirror steps of 88 nA and 2.4 nA at tt). While y swings, the pair is saturated, so x moves at the tail current over its
-265 fF (0.1 mV/us to 0.3 mV/us) toward the level at which y spends half of each cycle above x,
-which is the inverter's trip point in the mean. The servo's own offset reaches x divided by the
-inverter gain, below 1 mV. The first cut had a tail of 0.49 nA (tt), which followed the sine
-itself: x kept only 8.7 mVpp of its 17.8 mVpp at 20 kHz and 22 mV. The tail is now 74 pA at tt
-(63 pA at slow, 94 pA at fast, from an operating point with the slicer on), and x keeps its full
-swing at 20 kHz.
+Each side now has an offset servo, a follower of tens of pA from y back to x (an NMOS pair of 1/2
+with a PMOS mirror of 1.5/2 and a 0.42/16 tail, biased from the slicer's own bias branch through two
+mirror steps of 88 nA and 2.4 nA at tt). While y swings, the pair is saturated, so x moves at the
+tail current over its capacitance (0.1 mV/us to 0.3 mV/us) toward the level at which y spends half of
+each cycle above x, which is the inverter's trip point in the mean. The tail carries 74 pA at tt,
+63 pA at slow and 94 pA at fast (operating point of the slicer with on high, schematic).
 
-After the repair (``signoff sim`` of the slicer testbench, schematic):
+Three cuts were needed:
 
-- With A+ and A- 60 mV apart at DC, every cycle is counted from 100 us after enable at tt, slow and
-  fast, at 7 mV and 22 mV and at 20 kHz and 2 MHz, and over 20 mismatch samples at tt and 22 mV
-  (80 runs). With A+ 60 mV above A- at 2 MHz, the first edge comes 34 us (tt, 22 mV) to 85 us
-  (slow, 7 mV) after enable, and 25 us to 36 us over the samples at tt and 22 mV.
-- With no offset and the window 3 us after enable, slicer_edges and slicer_edges_mismatch are met
-  as before (80 samples at tt). The wake-up takes 0.81 us at tt, 2.13 us at slow and 0.38 us at
-  fast, against 0.79 us, 2.06 us and 0.38 us before. The supply current when on is 3.9 uA to 4.2 uA
-  at tt, and slicer_off reads 0.069 nA at tt, 0.060 nA at slow and 0.127 nA at fast.
-- slicer_shift reads 0.0007 % to 0.098 % at tt, slow and fast (extracted core), against -0.0055 % to
-  +0.016 % before. The servo's conductance reaches A through the coupling capacitor, and the largest
-  shift is at code 0, where G1 is smallest. The model bench at tt gives search 3.121 % and
-  model_agreement 2.021 %, with the slicer threshold fitted on the repaired slicer.
-- ``slicer_inplace`` (extracted core, tt, 20 samples at each of low-range codes 128 and 5 and
-  high-range code 128) counts every cycle in all 60 samples, with the DC offsets given above.
+- A tail of 0.49 nA (tt) followed the sine itself. x kept 4.5 mVpp of its 17.8 mVpp at 20 kHz and
+  22 mV (hand run of a copy of the slicer testbench, tt).
+- With a 74 pA tail and pair and mirror of 0.42/1, the sign-off corners were met, but at the
+  ss, 1.7 V, 0 C crossing one of 20 samples at 7 mV and 20 kHz gave 1 edge in 10 cycles
+  (``make crossings``, schematic). In a hand run of that sample y+ sat about 40 mV above x+ on
+  average: the servo holds y - x at its own offset, which reaches y whole, and the kit's
+  mismatch gives pair and mirror of 0.42/1 an offset of 15 mV (sd), against a swing of y of
+  80 mVpp at that corner and amplitude.
+- Pair and mirror at 2/2 and 3/4 (2.4 mV sd) met that case, but their mirror gate, charged by tens of
+  pA, then took over 100 us to settle after enable, so with A+ and A- 60 mV apart 11 of 40 samples at
+  ss, 1.7 V, 0 C and 2 MHz had not recovered when the window opened.
+
+The kept sizes (pair 1/2, mirror 1.5/2, 5.8 mV sd) meet both. After the repair (``signoff sim`` of
+the slicer testbench, schematic):
+
+- slicer_edges, slicer_edges_mismatch, slicer_edges_offset and slicer_edges_offset_mismatch are met
+  at tt, slow and fast, each with 20 mismatch samples at every condition of its row (240 samples of
+  each mismatch row). With A+ 60 mV above A- at 2 MHz the first edge comes 43 us (tt), 72 us (slow)
+  and 25 us (fast) after enable, and at most 78 us over the samples at slow.
+- The wake-up takes 0.81 us at tt, 2.13 us at slow and 0.38 us at fast, against 0.79 us, 2.06 us and
+  0.38 us before. The supply current when on is 3.9 uA to 4.3 uA at tt, and slicer_off reads
+  0.068 nA at tt, 0.059 nA at slow and 0.126 nA at fast (0.70 nA at most over the samples at fast).
+- At the six crossings of ``make crossings`` (the slicer testbench through the crossing
+  configuration, 20 samples at every condition) every slicer row is met: 480 samples of
+  slicer_edges_mismatch and 480 of slicer_edges_offset_mismatch, and slicer_off reads 0.127 nA at
+  most (nominal).
 
 The slicer testbench's maximum step (a two-hundredth of the period, 250 ns at 20 kHz) did not solve
 the wake-up, which takes 0.4 us to 2.6 us. Every testbench that enables the slicer now carries a
 source with breakpoints every 10 ns for 4.5 us from enable, which holds the step between 1 ns and
 5 ns through the wake-up.
+
+The slicer testbench also lets no step exceed 50 ns. At ss, 1.7 V, 70 C with low passives, 7 mV and
+20 kHz, one sample counted 11 edges in 10 cycles, because at a 250 ns step the clock dipped for one
+point into the counter's band while the decision crossed slowly. A hand run of that deck with the
+step held to 20 ns or 50 ns counts 10.
 
 Servo preset too weak after a supply ramp
 -----------------------------------------
@@ -1326,7 +1340,7 @@ final amplitude.
 
 A hand run of the powerup_bias testbench at tt, code 0, low range (en held low, extracted core) with
 the detector's servo nodes saved gave cs_i at 0.204 V at 100 us against the 0.812 V of its replica
-cs_ref_i, and 0.436 V at 300 us (0.219 V against 0.662 V at slow). The preset switch was a PMOS of
+cs_ref_i, and 0.437 V at 300 us (0.219 V against 0.662 V at slow). The preset switch was a PMOS of
 0.42/1 with its gate on en and its body on vdd, so at those levels its body sat 1 V above its
 source and it passed only a few nA into the 2 pF capacitor. At enable the correction sources then
 held x far from mid, the cells read a large amplitude, and the loop cut the gain until the network
@@ -1347,3 +1361,7 @@ detector's inverted en joins the PMOS. In the same hand run cs_i meets its repli
 - startup at tt and slow, code 255, high range: the envelope peaks at 1.53 and 1.55 times its final
   value, as before, because that testbench starts from an operating point in which the servo
   levels have already settled.
+- ``make crossings`` at commit cb119ee, which now runs the powerup testbench too: powerup_settling
+  52.4 us at worst, powerup_cycles 4 to 20 cycles (4 and 9 at ff, 1.7 V, 70 C), envelope_min_pct
+  32.7 % to 57.6 %, and the power-up envelope peaks at 1.00 to 1.43 times its final value (1.43 at
+  ss, 1.7 V, 0 C in the low range).
