@@ -1317,6 +1317,13 @@ the slicer testbench, schematic):
   configuration, 20 samples at every condition) every slicer row is met: 480 samples of
   slicer_edges_mismatch and 480 of slicer_edges_offset_mismatch, and slicer_off reads 0.127 nA at
   most (nominal).
+- In the full ``signoff run`` at commit b0680fd (extracted core) slicer_inplace_low and
+  slicer_inplace_high count every cycle in all 60 samples, with A+ - A- between -27.9 mV and
+  +17.6 mV at DC in the low range and between -16.8 mV and +9.4 mV in the high range, at most 0.67
+  of its peak. slicer_shift reads -0.0011 % to +0.070 % at tt, slow and fast, against -0.0055 % to
+  +0.016 % before, because the servo's conductance reaches A through the coupling capacitor. The
+  model bench gives search 2.79 % to 3.33 % and model_agreement 1.76 % to 2.02 %, with the slicer
+  threshold fitted on the repaired slicer.
 
 The slicer testbench's maximum step (a two-hundredth of the period, 250 ns at 20 kHz) did not solve
 the wake-up, which takes 0.4 us to 2.6 us. Every testbench that enables the slicer now carries a
