@@ -66,5 +66,5 @@ run coverage
 run replica
 run powerup_bias --at range_hi=0,1 --at code=0,255
 run powerup --at range_hi=0,1
-run slicer --at fsig=20e3,2e6 --at amp_mv=7,22
+run slicer
 exit $status

@@ -1289,7 +1289,7 @@ tail current over its capacitance (0.1 mV/us to 0.3 mV/us) toward the level at w
 each cycle above x, which is the inverter's trip point in the mean. The tail carries 74 pA at tt,
 63 pA at slow and 94 pA at fast (operating point of the slicer with on high, schematic).
 
-Three cuts were needed:
+Three cuts failed before the kept one:
 
 - A tail of 0.49 nA (tt) followed the sine itself. x kept 4.5 mVpp of its 17.8 mVpp at 20 kHz and
   22 mV (hand run of a copy of the slicer testbench, tt).
@@ -1314,7 +1314,7 @@ the slicer testbench, schematic):
   0.38 us before. The supply current when on is 3.9 uA to 4.3 uA at tt, and slicer_off reads
   0.068 nA at tt, 0.059 nA at slow and 0.126 nA at fast (0.70 nA at most over the samples at fast).
 - At the six crossings of ``make crossings`` (the slicer testbench through the crossing
-  configuration, 20 samples at every condition) every slicer row is met: 480 samples of
+  configuration, 20 samples at every condition of each row) every slicer row is met: 480 samples of
   slicer_edges_mismatch and 480 of slicer_edges_offset_mismatch, and slicer_off reads 0.127 nA at
   most (nominal).
 - In the full ``signoff run`` at commit b0680fd (extracted core) slicer_inplace_low and
@@ -1329,6 +1329,12 @@ The slicer testbench's maximum step (a two-hundredth of the period, 250 ns at 20
 the wake-up, which takes 0.4 us to 2.6 us. Every testbench that enables the slicer now carries a
 source with breakpoints every 10 ns for 4.5 us from enable, which holds the step between 1 ns and
 5 ns through the wake-up.
+
+``make crossings`` now runs the slicer testbench at each row's own conditions. It had forced 7 mV
+on every row, so the offset rows also ran with A+ and A- 60 mV apart against a 14 mV peak. With the
+first servo (pair and mirror of 0.42/1) that case recovered within 100 us at tt, slow and fast
+(nominal), but not in most samples at ss, 1.7 V, 70 C with low passives and 2 MHz. It lies beyond
+the rows, was not run on the kept sizes, and is not held to them.
 
 The slicer testbench also lets no step exceed 50 ns. At ss, 1.7 V, 70 C with low passives, 7 mV and
 20 kHz, one sample counted 11 edges in 10 cycles, because at a 250 ns step the clock dipped for one
